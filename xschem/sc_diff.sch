@@ -1,0 +1,84 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=venv}
+C {ipin.sym} -400 -360 0 0 {name=p2 lab=vref}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=sa}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=sa_b}
+C {ipin.sym} -400 -240 0 0 {name=p5 lab=sb}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=sb_b}
+C {ipin.sym} -400 -160 0 0 {name=p7 lab=sc}
+C {ipin.sym} -400 -120 0 0 {name=p8 lab=sc_b}
+C {opin.sym} -400 -80 0 0 {name=p9 lab=vdiff}
+C {opin.sym} -400 -40 0 0 {name=p10 lab=vdum}
+C {iopin.sym} -400 0 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p12 lab=vss}
+T {sample switch} -100 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=venv}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=sa}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=x}
+C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vss}
+T {W=0.5: settles 1 mV in slot} 60 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -260 0 0 {name=M2 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -290 0 1 {name=l5 lab=x}
+C {lab_pin.sym} -20 -260 0 0 {name=l6 lab=sa_b}
+C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=venv}
+C {lab_pin.sym} 20 -260 0 1 {name=l8 lab=vdd}
+T {differentiate switch} 300 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -400 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -430 0 1 {name=l9 lab=venv}
+C {lab_pin.sym} 280 -400 0 0 {name=l10 lab=sb}
+C {lab_pin.sym} 320 -370 0 1 {name=l11 lab=x}
+C {lab_pin.sym} 320 -400 0 1 {name=l12 lab=vss}
+T {same as sample switch} 360 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -260 0 0 {name=M4 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -290 0 1 {name=l13 lab=x}
+C {lab_pin.sym} 280 -260 0 0 {name=l14 lab=sb_b}
+C {lab_pin.sym} 320 -230 0 1 {name=l15 lab=venv}
+C {lab_pin.sym} 320 -260 0 1 {name=l16 lab=vdd}
+T {sampling capacitor} 600 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -430 0 1 {name=l17 lab=vdiff}
+C {lab_pin.sym} 600 -370 0 1 {name=l18 lab=x}
+T {W=L=10: 206 fF} 630 -410 0 0 0.2 0.2 {}
+T {reference switch} 900 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -400 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -430 0 1 {name=l19 lab=vdiff}
+C {lab_pin.sym} 880 -400 0 0 {name=l20 lab=sc}
+C {lab_pin.sym} 920 -370 0 1 {name=l21 lab=vref}
+C {lab_pin.sym} 920 -400 0 1 {name=l22 lab=vss}
+T {W=0.42: small pedestal} 960 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -260 0 0 {name=M6 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -290 0 1 {name=l23 lab=vref}
+C {lab_pin.sym} 880 -260 0 0 {name=l24 lab=sc_b}
+C {lab_pin.sym} 920 -230 0 1 {name=l25 lab=vdiff}
+C {lab_pin.sym} 920 -260 0 1 {name=l26 lab=vdd}
+T {dummy for the comparator reference} 1200 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -430 0 1 {name=l27 lab=vdum}
+C {lab_pin.sym} 1200 -370 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -400 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -430 0 1 {name=l29 lab=vdum}
+C {lab_pin.sym} 1480 -400 0 0 {name=l30 lab=sc}
+C {lab_pin.sym} 1520 -370 0 1 {name=l31 lab=vref}
+C {lab_pin.sym} 1520 -400 0 1 {name=l32 lab=vss}
+T {copy of reference switch} 1560 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -260 0 0 {name=M8 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -290 0 1 {name=l33 lab=vref}
+C {lab_pin.sym} 1480 -260 0 0 {name=l34 lab=sc_b}
+C {lab_pin.sym} 1520 -230 0 1 {name=l35 lab=vdum}
+C {lab_pin.sym} 1520 -260 0 1 {name=l36 lab=vdd}
+T {wire loads} 1800 -520 0 0 0.2 0.2 {}
+C {capa.sym} 1800 -400 0 0 {name=cw_x m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 -430 0 1 {name=l37 lab=x}
+C {lab_pin.sym} 1800 -370 0 1 {name=l38 lab=vss}
+C {capa.sym} 1900 -400 0 0 {name=cw_vdiff m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 -430 0 1 {name=l39 lab=vdiff}
+C {lab_pin.sym} 1900 -370 0 1 {name=l40 lab=vss}
+C {capa.sym} 2000 -400 0 0 {name=cw_vdum m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 -430 0 1 {name=l41 lab=vdum}
+C {lab_pin.sym} 2000 -370 0 1 {name=l42 lab=vss}
