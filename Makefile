@@ -4,8 +4,11 @@ NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 VLNGGEN ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 RTL := rtl/demod_cosim.sv rtl/demod_logic.sv
 
-.PHONY: all netlists cosim test clean
-all: netlists cosim
+KIT_LIB ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all netlists cosim logic test clean
+all: netlists cosim logic
 
 netlists: $(NETLISTS)
 
@@ -23,6 +26,17 @@ build/cosim/demod_cosim.so: $(RTL)
 	@# vlnggen names its library after a .v source only; with .sv sources it writes .so
 	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen made no shared library"; exit 1; }
 	mv build/cosim/.so $@
+
+logic: build/logic/demod_logic.spice
+
+# logic in kit cells for the power bench
+build/logic/demod_logic.spice: rtl/demod_logic.sv tools/verilog_to_spice.py
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -p "read_slang rtl/demod_logic.sv; synth -top demod_logic -flatten; \
+	  dfflibmap -liberty $(KIT_LIB) -dont_use *lpflow*; abc -liberty $(KIT_LIB) -dont_use *lpflow*; opt_clean -purge; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; splitnets -ports; opt_clean; \
+	  tee -o build/logic/stat.txt stat -liberty $(KIT_LIB); write_verilog -noattr -noexpr build/logic/demod_logic.v"
+	python3 tools/verilog_to_spice.py build/logic/demod_logic.v $(KIT_SPICE) $@
 
 test:
 	python3 -m pytest -q tests

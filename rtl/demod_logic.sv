@@ -41,7 +41,9 @@ module demod_logic (
       slot      <= 2'd3;
       group     <= '0;
       bit_index <= 3'd4;
-      code      <= '{default: '0};
+      code[0]   <= '0;
+      code[1]   <= '0;
+      code[2]   <= '0;
       level     <= 1'b1;
       hold      <= 3'b111;
       cal_done  <= 1'b0;
@@ -76,7 +78,7 @@ module demod_logic (
           end
         end
 
-        // each hold ends in its own sample slot, S_c stays closed to the slot's end
+        // each hold ends in its own sample slot, so the next differentiation is a whole one
         Release:
           if (slot_now != 2'd3) begin
             hold[slot_now] <= 1'b0;

@@ -58,9 +58,10 @@ C {lab_pin.sym} 880 -260 0 0 {name=l24 lab=sc_b}
 C {lab_pin.sym} 920 -230 0 1 {name=l25 lab=vdiff}
 C {lab_pin.sym} 920 -260 0 1 {name=l26 lab=vdd}
 T {dummy for the comparator reference} 1200 -520 0 0 0.2 0.2 {}
+T {outer plate floats like x at the strobe} 1230 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -430 0 1 {name=l27 lab=vdum}
-C {lab_pin.sym} 1200 -370 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 1200 -370 0 1 {name=l28 lab=xd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -400 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l29 lab=vdum}
 C {lab_pin.sym} 1480 -400 0 0 {name=l30 lab=sc}
@@ -82,3 +83,27 @@ C {lab_pin.sym} 1900 -370 0 1 {name=l40 lab=vss}
 C {capa.sym} 2000 -400 0 0 {name=cw_vdum m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2000 -430 0 1 {name=l41 lab=vdum}
 C {lab_pin.sym} 2000 -370 0 1 {name=l42 lab=vss}
+T {off copies of S_a and S_b: x parasitics on xd} 1200 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l43 lab=venv}
+C {lab_pin.sym} 1180 0 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 1220 30 0 1 {name=l45 lab=xd}
+C {lab_pin.sym} 1220 0 0 1 {name=l46 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 140 0 0 {name=M10 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 110 0 1 {name=l47 lab=xd}
+C {lab_pin.sym} 1180 140 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 1220 170 0 1 {name=l49 lab=venv}
+C {lab_pin.sym} 1220 140 0 1 {name=l50 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l51 lab=venv}
+C {lab_pin.sym} 1480 0 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 1520 30 0 1 {name=l53 lab=xd}
+C {lab_pin.sym} 1520 0 0 1 {name=l54 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 140 0 0 {name=M12 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 110 0 1 {name=l55 lab=xd}
+C {lab_pin.sym} 1480 140 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 1520 170 0 1 {name=l57 lab=venv}
+C {lab_pin.sym} 1520 140 0 1 {name=l58 lab=vdd}
+C {capa.sym} 2100 -400 0 0 {name=cw_xd m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2100 -430 0 1 {name=l59 lab=xd}
+C {lab_pin.sym} 2100 -370 0 1 {name=l60 lab=vss}

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was shown with a worked case. A second reading of the plan added cases S1 to S5. The last column says whether the covering test or run exists in this repository today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 20 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Exists
+   * - R1
+     - At a divider gain of 0.25 the offset branch of the envelope divider cannot lift the follower gate far enough at ss_cold, 2.0 V amplitude, and a single replica drop does not track.
+     - fatal
+     - Gain 0.16 to 0.18, with the divider foot returned at about half weight to a stack of two replica diodes mirrored from ibias, in isolated p-wells.
+     - follower_low and follower_high at every corner, and the crossings run
+     - envelope bench: yes; crossings run: no
+   * - R2
+     - One threshold at half of a 55% least voltage sits 4.1 sigma from noise, and an equal R-C-R-C ladder of 25 ns keeps only 48% of the step for alternating bits.
+     - fatal
+     - Two separate poles of 20 ns or less, the second at least five times the impedance of the first, and the threshold near 43% of the step.
+     - ber_model; the prbs bench prints the least differentiated voltage as a share of the step
+     - prbs figure: yes; ber_model: no
+   * - R3
+     - thr counts trim LSBs while the step scales with gain and the LSB moves with corner, so one code gives too little margin at some corners.
+     - serious
+     - The ratio of trim LSB to envelope step is held within 15% over corners and crossings.
+     - offset bench prints lsb_mv; the model prints LSB over step; crossings run
+     - lsb_mv: yes; model and crossings: no
+   * - R4
+     - With S_c closed during calibration, vref absorbs kick-back and pedestal that are not there in reception, and S_c opening and the strobe on opposite edges add skew offset.
+     - serious
+     - Dummy Cs with a dummy S_c on the reference input, whose outer plate floats like the real one. The comparator strobes with the outer plate floating, and the hold opens only S_b, so calibration sees the pedestal, injection and kick-back of reception. S_a opening and S_b opening, which set the differentiated value, are matched within 0.3 ns. The offset bench runs behind env_det with a carrier and the core's full venv load.
+     - offset_residual at every corner
+     - offset bench at tt: yes; extracted channel: no
+   * - R5
+     - A hold that ends at cal_done samples at an arbitrary ripple phase and toggles data at the first decision.
+     - serious
+     - Each hold ends at the end of its channel's own sample slot.
+     - prbs bench; cal_cycles; the model's phase sweep
+     - prbs: yes; phase sweep: no
+   * - R6
+     - Taking the model's least voltage from a noisy run puts it near 28% of the step against 55% without noise.
+     - serious
+     - The model's least voltage is taken with noise off over the same pattern, corner and phases.
+     - model_agreement
+     - no
+   * - R7
+     - 30,000 error-free bits bound the rate only at 1e-4, so the row passes by luck.
+     - serious
+     - At least 1e6 bits with a fixed seed, the model stepping once per slot, margin printed in sigma.
+     - ber_model
+     - no
+   * - R8
+     - The power bench with the logic in kit cells takes over an hour.
+     - serious
+     - power is one command bench with two decks, the analog circuit with the logic in d_cosim and the synthesised logic alone for 2 us.
+     - CPU time of every bench in the README; CI wall time printed by the CI script
+     - analog deck: yes; logic deck: no
+   * - R9
+     - At ss_cold and 1.62 V the S_c switch passing 0.9 V has no gate drive to spare, and S_a and S_b meet the same dead zone.
+     - serious
+     - lvt transmission gates for S_a, S_b and both S_c.
+     - envelope bench prints each switch's settling
+     - yes
+   * - R10
+     - A 1.5 mV LSB covers only 3 sigma of an 8 mV raw offset.
+     - minor
+     - Raw offset sigma below 6.5 mV with a 2 mV LSB.
+     - offset_raw beside offset_residual
+     - yes
+   * - R11
+     - A truncating search leaves a residual with a mean of half an LSB.
+     - minor
+     - A half unit that is switched in after calibration. A fixed half unit present during the search would be trimmed out with the rest of the offset.
+     - offset_residual mean
+     - yes
+   * - R12
+     - The plan named the comparator side of Cs both top and bottom plate.
+     - minor
+     - The comparator sits on the S_c node and the MIM top plate faces it.
+     - LVS of the drawn core
+     - no
+   * - S1
+     - At 3.3 V amplitude and 24 dB SNR a threshold code fixed by index alone leaves the comparator 3.3 sigma from noise, about 3e-3 bit errors, while every bit-error row runs at 2.0 V.
+     - serious
+     - The model runs its bit-error count at 3.3 V as well as 2.0 V, and thr is chosen for amplitude as well as index.
+     - ber_3v3 in the project's pending list until the model exists
+     - no
+   * - S2
+     - The offset row can pass on the schematic while strobe coupling in the drawn channel adds offset that calibration cannot see.
+     - serious
+     - A configuration of kind analog for the drawn core, with DRC, LVS, extraction and the offset mismatch run on the extracted netlist.
+     - core_layout in the pending list
+     - no
+   * - S3
+     - Nothing checks the logic's delay from slot clock to trim outputs, and d_cosim gives it none.
+     - serious
+     - The flow constrains decision inputs and trim outputs from the phase generator's times. The prbs bench already gives the logic outputs an estimated slow-corner delay in their bridges.
+     - flow_slack_slow; prbs bench
+     - bridge delay: yes; flow: no
+   * - S4
+     - Logic and phase generator that both count slots from rst_n can leave reset one slot apart.
+     - serious
+     - phase_gen retimes rst_n once and sends the logic slot0, on which the logic realigns its slot count every cycle of three slots.
+     - logic_reset with the release swept across a slot
+     - no
+   * - S5
+     - The first decision after calibration uses a Cs whose outer plate never sampled venv, because S_a stays open through the hold.
+     - serious
+     - The hold now opens only S_b, so S_a and S_c sample venv in every slot of calibration and Cs always holds a fresh sample. The hold ends in the channel's sample slot, before its next differentiation.
+     - prbs bench started with supplies and vref ramped from zero
+     - yes

@@ -1,14 +1,57 @@
 # jiaskdiff
 
-jiaskdiff is a self-calibrating ASK demodulator for the 13.56 MHz interface of a batteryless NFC sensor tag in SKY130. It recovers 6.78 Mb/s data at a 10% modulation index from two antiphase half-wave-rectified carrier inputs. An envelope detector feeds three switched-capacitor differentiators, each followed by a trimmed dynamic latch comparator, and a small SystemVerilog logic calibrates the trims at power-up and merges the decisions into the data stream.
+jiaskdiff is a self-calibrating ASK demodulator for the 13.56 MHz interface of a batteryless NFC sensor tag in SKY130. It recovers 6.78 Mb/s data at a 10% modulation index from two antiphase half-wave-rectified carrier inputs. An envelope detector feeds three switched-capacitor differentiators that sample every two clock cycles and differentiate one and a half cycles later, one slot apart, using both clock edges. Each differentiator drives a dynamic latch comparator with binary-weighted trim devices. A small SystemVerilog logic trims every comparator's offset at power-up by a 5-bit successive-approximation search, then applies the threshold code with the sign of the present data bit, so each comparator watches only for the transition that would change the output. Data toggles when any channel fires.
 
-This tree is under construction. The leaf schematics, the logic and its d_cosim wrapper, the bit-error counter and the sign-off configuration are present. The whole circuit is not assembled yet, so every row of the specification stands in signoff/pending.
+```
+ vinp ─┐                ┌──────── core ───────────────────────────┐
+       ├─ env_det ─ venv┼─ sc_diff 1 ─ vdiff1/vdum1 ─ latch_comp 1 ┼─┐
+ vinn ─┘  (vdd_hv)      ├─ sc_diff 2 ─ vdiff2/vdum2 ─ latch_comp 2 ┼─┼─ decisions
+ ibias ─────┘           ├─ sc_diff 3 ─ vdiff3/vdum3 ─ latch_comp 3 ┼─┘     │
+ vref ──────────────────┤                 ▲ trims                  │       │
+                        └─────────────────┼────────────────────────┘       │
+ clk, rst_n ─ phase_gen ─ switch phases, strobes, slot clock, slot0        │
+ thr[3:0] ─ demod_logic ─ data, cal_done, trim1..3[4:0] ◄───────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
 
 ## Setup and commands
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with Verilator, xschem and `signoff`, the sign-off command installed on the build machines. Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with its Verilator support (vlnggen), xschem, Yosys, Icarus Verilog and `signoff`, the sign-off command installed on the build machines. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, with its reason.
 
 ```
-make all && make test                       # build netlists and the logic model, run the tests
-signoff run signoff/jiaskdiff.toml          # every bench at every corner
+make all && signoff sim signoff/jiaskdiff.toml prbs --corner tt    # the whole demodulator at the typical corner
+make all && make test                                              # the measurement tests
 ```
+
+`signoff run signoff/jiaskdiff.toml` runs every bench at every corner, and `.ci/run` does what CI does.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | antiphase half-wave-rectified ASK, 2.0 to 3.3 V peak, each through 1 kohm |
+| ibias | in | 2 uA sunk by the block from vdd_hv |
+| vref | in | comparator reference, 0.9 V, decoupled on chip by 5 pF |
+| clk | in | 13.56 MHz recovered clock |
+| rst_n | in | reset, active low; calibration starts at its release |
+| thr0..thr3 | in | threshold in trim LSBs: 12 at 10% index, 3 at 2.56% |
+| data | out | demodulated data, 1 for the high carrier level, held at 1 until cal_done |
+| cal_done | out | calibration finished |
+| trim1_0..trim3_4 | out | calibrated 5-bit codes of the three comparators |
+| vdd_hv, vdd, vss | supply | 3.0 to 3.6 V envelope path, 1.62 to 1.98 V the rest, ground |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics: env_det, sc_diff, latch_comp, phase_gen and its gates |
+| spice/ | core (three channels and the vref capacitor) and the top, jiaskdiff |
+| rtl/ | demod_logic and its d_cosim wrapper |
+| benches/ | ngspice decks and command benches: prbs, envelope, offset, power, reset |
+| tools/ | bit-error counter and prbs figures, netlist conversion for the power bench |
+| tests/ | tests of the measurement code, their cases, planted faults |
+| signoff/ | configuration, the locked limits' copy, pending list |
+| doc/ | design review, design notes |
