@@ -2,7 +2,6 @@
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 VLNGGEN ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
-RTL := rtl/demod_cosim.sv rtl/demod_logic.sv
 
 KIT_LIB ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -17,15 +16,19 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -q -x -s -n --tcl 'set undo_type memory' -o $(abspath $(@D)) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; echo "netlist of $* has no .subckt"; exit 1; }
 
-cosim: build/cosim/demod_cosim.so
+cosim: build/cosim/demod_cosim.so build/cosim/demod_status
 
-build/cosim/demod_cosim.so: $(RTL)
+# vlnggen names its library only after a .v source; with .sv sources it writes .so
+build/cosim/demod_cosim.so: rtl/demod_cosim.sv rtl/demod_logic.sv
 	@test -n "$(VLNGGEN)" || { echo "ngspice's vlnggen script not found"; exit 1; }
-	@rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice -b $(VLNGGEN) $(abspath $(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	@# vlnggen names its library after a .v source only; with .sv sources it writes .so
-	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen made no shared library"; exit 1; }
-	mv build/cosim/.so $@
+	@rm -rf build/cosim/verilator && mkdir -p build/cosim/verilator
+	cd build/cosim/verilator && ngspice -b $(VLNGGEN) $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f build/cosim/verilator/.so || { cat build/cosim/verilator/vlnggen.log; echo "vlnggen made no shared library"; exit 1; }
+	mv build/cosim/verilator/.so $@
+
+build/cosim/demod_status: rtl/demod_status.sv rtl/demod_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 logic: build/logic/demod_logic.spice
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 CIRCUIT = Path(__file__).with_name("offset_channel.sp")
 CYCLE = 147.5e-9
-STROBE = 150e-9
+STROBE = 150.6e-9
 SAR_STROBES = 2
 READ_AFTER = 27.5e-9
 AMP_DEFAULT = 2.0
@@ -157,6 +157,29 @@ def bisection(vdd, label, trim, half):
     ]
 
 
+def zero_signal(vdd):
+    """The comparator input at the strobe with no carrier step: pedestal and injection that every trip point shares."""
+    strobe = STROBE + CYCLE - 0.3e-9
+    return [
+        "* comparator input without a step",
+        "destroy all",
+        "alterparam hold = 0",
+        "alterparam half = 0",
+        "alterparam t = 0",
+        "alterparam delta = 0",
+        "reset",
+        transient(2),
+        "let vin = v(vdiff) - v(vdum)",
+        "let vd = 1e3",
+        f"meas tran vd find vin at={strobe * 1e9:.3f}n",
+        "if vd > 10",
+        "echo offset_nomeasure zero",
+        "end",
+        "echo offset_zero $&vd",
+        "destroy all",
+    ]
+
+
 def deck(setup):
     vdd = setup["vdd"]
     lines = [
@@ -171,6 +194,7 @@ def deck(setup):
         "set num_threads=1",
         "save dec vdiff vdum",
         *search(vdd),
+        *zero_signal(vdd),
         *bisection(vdd, "raw", 0, 0),
         *bisection(vdd, "code8", -8, 0),
         *bisection(vdd, "code24", 8, 0),
@@ -222,7 +246,12 @@ def results(text, log):
     missing = set(BRACKETS) - set(trips)
     if missing:
         raise BenchError(f"no trip point for {', '.join(sorted(missing))}; see {log}")
-    return code, trips
+    zero = re.findall(r"^offset_zero (\S+)", text, re.M)
+    if len(zero) != 1:
+        raise BenchError(f"no input without a step; see {log}")
+    # trip points as the differentiated step that flips the decision
+    zero_mv = float(zero[0]) * 1e3
+    return code, {label: value - zero_mv for label, value in trips.items()}
 
 
 def main():

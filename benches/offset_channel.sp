@@ -34,15 +34,15 @@ cw_venv venv vss 25f
 cw_dec dec vss 10f
 
 * phase sources, to be replaced by phase_gen
-* slot 0 samples (sa, sc), slots 1 and 2 hold, slot 3 differentiates (sb); sa opens first and sc 1.5 ns later,
-* sb opens on the clock phase at which sa opened, lat rises 2 ns later with the outer plate floating,
+* slot 0 samples (sa, sc), slots 1 and 2 hold, slot 3 differentiates (sb); sc opens first and sa 0.5 ns later,
+* sb opens on the clock phase at which sa opened, lat rises 2.2 ns later with the outer plate floating,
 * then sa and sc close for the next sample
 * hold = 1 keeps sb open; sa and sc switch as in reception, so calibration sees reception without a signal
-vsa sa_s 0 pulse(0 {vdd} 6n 1n 1n 29.875n 147.5n)
-vsb sb_s 0 pulse(0 {vdd*(1 - hold)} 112.6n 1n 1n 33.9n 147.5n)
-vsc sc_s 0 pulse(0 {vdd} 6n 1n 1n 31.375n 147.5n)
-vlat lat_s 0 pulse(0 {vdd} 149.5n 1n 1n 18n 147.5n)
-vrst rst_s 0 pulse({vdd} 0 148.5n 1n 1n 20n 147.5n)
+vsa sa_s 0 pulse(0 {vdd} 6n 1n 1n 30.275n 147.5n)
+vsb sb_s 0 pulse(0 {vdd*(1 - hold)} 112.6n 1n 1n 34.3n 147.5n)
+vsc sc_s 0 pulse(0 {vdd} 6n 1n 1n 29.775n 147.5n)
+vlat lat_s 0 pulse(0 {vdd} 150.1n 1n 1n 18n 147.5n)
+vrst rst_s 0 pulse({vdd} 0 149.1n 1n 1n 20n 147.5n)
 xbsa sa_s vss vss vdd vdd sa sky130_fd_sc_hd__buf_2
 xisa sa_s vss vss vdd vdd sa_b sky130_fd_sc_hd__inv_2
 xbsb sb_s vss vss vdd vdd sb sky130_fd_sc_hd__buf_2
@@ -54,12 +54,12 @@ xbrst rst_s vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 
 * the rest of the core's venv load: channels 2 and 3 one and two slots later, and the balancing fourth
 * differentiator, whose comparator inputs are 15 fF
-vsa2 sa2_s 0 pulse(0 {vdd} 42.875n 1n 1n 29.875n 147.5n)
-vsb2 sb2_s 0 pulse(0 {vdd*(1 - hold)} 2.225n 1n 1n 33.9n 147.5n)
-vsc2 sc2_s 0 pulse(0 {vdd} 42.875n 1n 1n 31.375n 147.5n)
-vsa3 sa3_s 0 pulse(0 {vdd} 79.75n 1n 1n 29.875n 147.5n)
-vsb3 sb3_s 0 pulse(0 {vdd*(1 - hold)} 39.1n 1n 1n 33.9n 147.5n)
-vsc3 sc3_s 0 pulse(0 {vdd} 79.75n 1n 1n 31.375n 147.5n)
+vsa2 sa2_s 0 pulse(0 {vdd} 42.875n 1n 1n 30.275n 147.5n)
+vsb2 sb2_s 0 pulse(0 {vdd*(1 - hold)} 2.225n 1n 1n 34.05n 147.5n)
+vsc2 sc2_s 0 pulse(0 {vdd} 42.875n 1n 1n 29.775n 147.5n)
+vsa3 sa3_s 0 pulse(0 {vdd} 79.75n 1n 1n 30.275n 147.5n)
+vsb3 sb3_s 0 pulse(0 {vdd*(1 - hold)} 39.1n 1n 1n 34.05n 147.5n)
+vsc3 sc3_s 0 pulse(0 {vdd} 79.75n 1n 1n 29.775n 147.5n)
 xbsa2 sa2_s vss vss vdd vdd sa2 sky130_fd_sc_hd__buf_2
 xisa2 sa2_s vss vss vdd vdd sa2_b sky130_fd_sc_hd__inv_2
 xbsb2 sb2_s vss vss vdd vdd sb2 sky130_fd_sc_hd__buf_2

@@ -1,6 +1,7 @@
 prbs bench: whole demodulator from power-up, calibration, PRBS5 and runs of equal bits
 
-.model demod_logic_cosim d_cosim simulation="$ROOT/build/cosim/demod_cosim.so" delay=8n
+.model demod_logic d_cosim simulation="$ROOT/build/cosim/demod_cosim.so" delay=8n
+.model demod_status d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/demod_status"] delay=8n irreversible=2
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/jiaskdiff.spice
 .include $ROOT/benches/prbs_bits.inc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below was shown with a worked case. A second reading of the plan added cases S1 to S5. The last column says whether the covering test or run exists in this repository today.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was shown with a worked case. A second reading of the plan added cases S1 to S5, which were checked against the design as built. The last column says whether the covering test or run exists in this repository today.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - power is one command bench with two decks, the analog circuit with the logic in d_cosim and the synthesised logic alone for 2 us.
      - CPU time of every bench in the README; CI wall time printed by the CI script
-     - analog deck: yes; logic deck: no
+     - yes
    * - R9
      - At ss_cold and 1.62 V the S_c switch passing 0.9 V has no gate drive to spare, and S_a and S_b meet the same dead zone.
      - serious
@@ -101,14 +101,14 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Nothing checks the logic's delay from slot clock to trim outputs, and d_cosim gives it none.
      - serious
      - The flow constrains decision inputs and trim outputs from the phase generator's times. The prbs bench already gives the logic outputs an estimated slow-corner delay in their bridges.
-     - flow_slack_slow; prbs bench
-     - bridge delay: yes; flow: no
+     - flow_slack_slow and flow_slack_fast; prbs bench
+     - yes
    * - S4
      - Logic and phase generator that both count slots from rst_n can leave reset one slot apart.
      - serious
      - phase_gen retimes rst_n once and sends the logic slot0, on which the logic realigns its slot count every cycle of three slots.
-     - logic_reset with the release swept across a slot
-     - no
+     - reset_alignment, with the release swept over every slot in 2.5 ns steps, and the planted fault that drops the realignment
+     - yes
    * - S5
      - The first decision after calibration uses a Cs whose outer plate never sampled venv, because S_a stays open through the hold.
      - serious

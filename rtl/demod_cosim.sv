@@ -1,7 +1,13 @@
+// d_cosim wrapper for Verilator: one input and one output vector, because vlnggen reorders ports,
+// and at most 31 output bits, because its shim misplaces bits from 31 up
 module demod_cosim (
   input  logic [9:0]  inputs,
-  output logic [50:0] outputs
+  output logic [30:0] outputs
 );
+
+  logic       cal_done, half;
+  logic [2:0] hold;
+  logic [4:0] trim1, trim2, trim3;
 
   demod_logic logic_core (
     .slot_clk  (inputs[0]),
@@ -10,18 +16,18 @@ module demod_cosim (
     .decision  (inputs[5:3]),
     .thr       (inputs[9:6]),
     .data      (outputs[0]),
-    .cal_done  (outputs[1]),
-    .trim1     (outputs[6:2]),
-    .trim2     (outputs[11:7]),
-    .trim3     (outputs[16:12]),
-    .hold      (outputs[19:17]),
-    .half      (outputs[20]),
-    .trim_pos1 (outputs[25:21]),
-    .trim_neg1 (outputs[30:26]),
-    .trim_pos2 (outputs[35:31]),
-    .trim_neg2 (outputs[40:36]),
-    .trim_pos3 (outputs[45:41]),
-    .trim_neg3 (outputs[50:46])
+    .cal_done  (cal_done),
+    .trim1     (trim1),
+    .trim2     (trim2),
+    .trim3     (trim3),
+    .hold      (hold),
+    .half      (half),
+    .trim_pos1 (outputs[5:1]),
+    .trim_neg1 (outputs[10:6]),
+    .trim_pos2 (outputs[15:11]),
+    .trim_neg2 (outputs[20:16]),
+    .trim_pos3 (outputs[25:21]),
+    .trim_neg3 (outputs[30:26])
   );
 
 endmodule

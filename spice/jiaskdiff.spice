@@ -30,12 +30,15 @@ aadc [ lslot_clk_a lrst_n_a lslot0_a ldec1_a ldec2_a ldec3_a lthr0_a lthr1_a lth
 + lslot_clk lrst_n lslot0 ldec1 ldec2 ldec3 lthr0 lthr1 lthr2 lthr3 ] logic_in
 .model logic_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 
-* calibration and decision logic; the bench supplies model demod_logic_cosim
+* calibration and decision logic, with the bench's models demod_logic (Verilator) and demod_status (Icarus);
+* the second copy gives the status outputs that do not fit the first one's output vector
 alogic [ lthr3 lthr2 lthr1 lthr0 ldec3 ldec2 ldec1 lslot0 lrst_n lslot_clk ] [ ltn3_4 ltn3_3 ltn3_2
 + ltn3_1 ltn3_0 ltp3_4 ltp3_3 ltp3_2 ltp3_1 ltp3_0 ltn2_4 ltn2_3 ltn2_2 ltn2_1 ltn2_0 ltp2_4 ltp2_3
-+ ltp2_2 ltp2_1 ltp2_0 ltn1_4 ltn1_3 ltn1_2 ltn1_1 ltn1_0 ltp1_4 ltp1_3 ltp1_2 ltp1_1 ltp1_0 lhalf
-+ lhold3 lhold2 lhold1 ltrim3_4 ltrim3_3 ltrim3_2 ltrim3_1 ltrim3_0 ltrim2_4 ltrim2_3 ltrim2_2
-+ ltrim2_1 ltrim2_0 ltrim1_4 ltrim1_3 ltrim1_2 ltrim1_1 ltrim1_0 lcal_done ldata ] demod_logic_cosim
++ ltp2_2 ltp2_1 ltp2_0 ltn1_4 ltn1_3 ltn1_2 ltn1_1 ltn1_0 ltp1_4 ltp1_3 ltp1_2 ltp1_1 ltp1_0 ldata ]
++ demod_logic
+astatus [ lthr3 lthr2 lthr1 lthr0 ldec3 ldec2 ldec1 lslot0 lrst_n lslot_clk ] [ ltrim3_4 ltrim3_3
++ ltrim3_2 ltrim3_1 ltrim3_0 ltrim2_4 ltrim2_3 ltrim2_2 ltrim2_1 ltrim2_0 ltrim1_4 ltrim1_3 ltrim1_2
++ ltrim1_1 ltrim1_0 lhalf lhold3 lhold2 lhold1 lcal_done ] demod_status
 
 * logic outputs through kit buffers
 adac [ ltn3_4 ltn3_3 ltn3_2 ltn3_1 ltn3_0 ltp3_4 ltp3_3 ltp3_2 ltp3_1 ltp3_0 ltn2_4 ltn2_3 ltn2_2

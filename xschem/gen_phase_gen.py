@@ -255,6 +255,7 @@ def cells():
     s = cell_sch("pg_dff")
     s.text("master-slave flop on the rising edge of ck, q low while rn is low", 0, -190)
     s.text("minimum transmission gates, the local clock inverters keep the load on ck to one gate", 0, -150)
+    s.text("feedback gates are long, so the forward path wins while both clock phases overlap", 0, -110)
     s.group("local clocks and reset")
     s.cell("pg_inv", "xc1", "ck", "ckn")
     s.cell("pg_inv", "xc2", "ckn", "ckp")
@@ -264,15 +265,15 @@ def cells():
     s.mos("Mtm1p", "p", "d", "ckp", "m1", "vdd", 0.42)
     s.cell("pg_nand2", "xm", "m1", "rn", "m2")
     s.cell("pg_inv", "xmf", "m2", "mf")
-    s.mos("Mtm2n", "n", "mf", "ckp", "m1", "vss", 0.42)
-    s.mos("Mtm2p", "p", "mf", "ckn", "m1", "vdd", 0.42)
+    s.mos("Mtm2n", "n", "mf", "ckp", "m1", "vss", 0.42, 1)
+    s.mos("Mtm2p", "p", "mf", "ckn", "m1", "vdd", 0.42, 1)
     s.group("slave, open while ck is high")
     s.mos("Mts1n", "n", "m2", "ckp", "s1", "vss", 0.42)
     s.mos("Mts1p", "p", "m2", "ckn", "s1", "vdd", 0.42)
     s.cell("pg_nor2", "xs", "s1", "r", "q")
     s.cell("pg_inv", "xsf", "q", "sf")
-    s.mos("Mts2n", "n", "sf", "ckn", "s1", "vss", 0.42)
-    s.mos("Mts2p", "p", "sf", "ckp", "s1", "vdd", 0.42)
+    s.mos("Mts2n", "n", "sf", "ckn", "s1", "vss", 0.42, 1)
+    s.mos("Mts2p", "p", "sf", "ckp", "s1", "vdd", 0.42, 1)
     s.save()
 
 
@@ -295,8 +296,8 @@ def top():
     s.wire("ck", "5f")
     s.wire("ckn", "3f")
 
-    s.group("matched clocks for the sc and sb openings",
-            "sc opens on a falling edge of one of ckm and ckmb, sb three slots later on a falling edge of the other",
+    s.group("matched clocks for the sa and sb openings",
+            "sa opens on a falling edge of one of ckm and ckmb, sb three slots later on a falling edge of the other",
             "both edges pass the pull-up of identical aoi31 gates, so only the ckmb inverter and the rise-fall difference of ckm are left")
     s.cell("pg_invl", "xm0", "ck", "ckm0")
     s.cell("pg_invl", "xm1", "ckm0", "ckm1")
@@ -334,13 +335,13 @@ def top():
 
     s.group("delay taps from ck, poly and MIM so that they track over corners",
             "the RC node changes direction from one tap to the next, so a trip point off mid-rail cancels along the chain")
-    rc("w", "ck", 55, 4, "sa opens 1.6 ns after sc and the strobe 2.2 ns after sb, set by the RC and not by gate delay")
-    rc("5", "ck", 240, 4, "sc and sa close 9 ns into the slot, about 6 ns after the strobe")
+    rc("w", "ck", 55, 4, "the strobe 2.2 ns after sa and sb open, set by the RC and not by gate delay")
+    rc("5", "ck", 240, 4, "sa and sc close 9 ns into the slot, about 6 ns after the strobe")
     rc("s", "ck5b", 125, 4.5, "slot_clk 14.2 ns after clk", flip=True)
     rc("l", "cks", 129, 4.5, "strobe ends 20 ns into the slot, 31 ns at ss")
     s.cell("pg_invl", "xll0", "ckl", "ll0")
     s.cell("pg_invl", "xll1", "ll0", "ll1")
-    s.cell("pg_invl", "xll2", "ll1", "ckrb", note="comparator reset follows the strobe end by about 0.7 ns")
+    s.cell("pg_invl", "xll2", "ll1", "ckrb", note="comparator reset follows the strobe end by about 0.5 ns")
     s.cell("pg_inv", "xll3", "ckrb", "ckr")
 
     s.group("strobe clock",
@@ -360,12 +361,12 @@ def top():
     s.wire("slot_clk", "3f")
     s.wire("slot0", "3f")
 
-    # per channel: sc clock, sample-slot state, close tap, sa clock, strobe clock, strobe end,
+    # per channel: sa clock, sample-slot state, close tap, sc clock, strobe clock, strobe end,
     # reset clock, reset end, sb clock, differentiation-slot state
     chans = {
-        1: ("ckm", "a", "ck5", "ckw", "ckwm", "cklb", "ckw", "ckrb", "ckmb", "bn"),
-        2: ("ckmb", "b", "ck5b", "ckwb", "ckwmb", "ckl", "ckwb", "ckr", "ckm", "a"),
-        3: ("ckm", "an", "ck5", "ckw", "ckwm", "cklb", "ckw", "ckrb", "ckmb", "b"),
+        1: ("ckm", "a", "ck5", "ck", "ckwm", "cklb", "ckw", "ckrb", "ckmb", "bn"),
+        2: ("ckmb", "b", "ck5b", "ckn", "ckwmb", "ckl", "ckwb", "ckr", "ckm", "a"),
+        3: ("ckm", "an", "ck5", "ck", "ckwm", "cklb", "ckw", "ckrb", "ckmb", "b"),
     }
     # sb1 and sb1_b also drive S_a and both S_c of the core's venv balance cell
     extra_n = {1: [], 2: [0.5, 0.42, 0.42], 3: [0.5, 0.42, 0.42]}
@@ -375,27 +376,28 @@ def top():
         s.cell("pg_aoi31", f"xlat{i}", wl, st, cl, "vss", f"latn{i}")
         s.cell("pg_invd", f"xlatd{i}", f"latn{i}", f"lat{i}")
         s.cell("pg_nand3", f"xrst{i}", wr, st, cr, f"rst{i}")
-        s.cell("pg_nand3", f"xsa{i}", wa, st, c5, f"san{i}", note="closes with sc on the same tap")
-        s.cell("pg_inv", f"xsad{i}", f"san{i}", f"sa{i}")
-        s.cell("pg_inv", f"xsab{i}", f"sa{i}", f"sa{i}_b")
-
-        s.cell("pg_aoi31", f"xsc{i}", cm, st, c5, "vss", f"scn{i}")
-        s.cell("pg_invd", f"xscd{i}", f"scn{i}", f"sc{i}")
+        s.cell("pg_nand3", f"xsc{i}", wa, st, c5, f"scn{i}", note="opens on the undelayed clock, before sa, and closes with sa")
+        s.cell("pg_inv", f"xscd{i}", f"scn{i}", f"sc{i}")
         s.cell("pg_inv", f"xscb{i}", f"sc{i}", f"sc{i}_b")
+
+        s.cell("pg_aoi31", f"xsa{i}", cm, st, c5, "vss", f"san{i}")
+        s.cell("pg_invd", f"xsad{i}", f"san{i}", f"sa{i}")
+        s.cell("pg_inv", f"xsab{i}", f"sa{i}", f"sa{i}_b")
         s.cell("pg_inv", f"xh{i}", f"hold{i}", f"holdb{i}")
-        s.cell("pg_aoi31", f"xsb{i}", bm, bst, f"holdb{i}", "vss", f"sbn{i}", note="hold keeps sb open, sc and sa run as in reception")
+        s.cell("pg_aoi31", f"xsb{i}", bm, bst, f"holdb{i}", "vss", f"sbn{i}", note="hold keeps sb open, sa and sc run as in reception")
         s.cell("pg_invd", f"xsbd{i}", f"sbn{i}", f"sb{i}")
         s.cell("pg_inv", f"xsbb{i}", f"sb{i}", f"sb{i}_b")
 
-        s.text(f"dummy gates give sc{i} and sb{i} the load of sb1")
-        for k, w in enumerate([0.5, 0.5]):
-            s.mos(f"Mscn{i}{k}", "nl", "vss", f"sc{i}", "vss", "vss", w)
-            s.mos(f"Mscp{i}{k}", "pl", "vdd", f"sc{i}_b", "vdd", "vdd", 2 * w, 0.35)
+        s.text(f"dummy gates give sa{i} and sb{i} the load of sb1")
+        for k, w in enumerate([0.5, 0.42, 0.42]):
+            s.mos(f"Msan{i}{k}", "nl", "vss", f"sa{i}", "vss", "vss", w)
+            s.mos(f"Msap{i}{k}", "pl", "vdd", f"sa{i}_b", "vdd", "vdd", 2 * w, 0.35)
         for k, w in enumerate(extra_n[i]):
             s.mos(f"Msbn{i}{k}", "nl", "vss", f"sb{i}", "vss", "vss", w)
         for k, w in enumerate(extra_p[i]):
             s.mos(f"Msbp{i}{k}", "pl", "vdd", f"sb{i}_b", "vdd", "vdd", w, 0.35)
         s.wire(f"lat{i}", "3f")
+        s.wire(f"sa{i}", "3f")
         s.wire(f"sc{i}", "3f")
         s.wire(f"sb{i}", "3f")
     s.save()

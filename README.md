@@ -15,7 +15,24 @@ jiaskdiff is a self-calibrating ASK demodulator for the 13.56 MHz interface of a
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (xschem leaves with junction areas and estimated wire loads, SPICE above them), at tt (1.8 V, vdd_hv 3.3 V, 27 C) unless the row says otherwise, from `signoff sim signoff/jiaskdiff.toml BENCH --corner tt` runs of 2026-12-22. Nothing is drawn or extracted yet. The limit column gives the specification's limit; rows still open stand in signoff/pending.
+
+| Figure | Value | Limit | Bench, CPU time on one core |
+|---|---|---|---|
+| bit errors, PRBS5 and runs of 1, 2, 4, 8 bits, 10% index, 2.0 V | 0 | 0 | prbs, about 10 min a point |
+| bit errors, same at 2.56% index (stretch) | 0 | 0 | prbs |
+| calibration done after reset release | 37.9 cycles | 48 | prbs |
+| least differentiated input at a strobe, 10% index | 37.8 mV, 58.6% of the 64.5 mV envelope step | none | prbs |
+| follower output, 2.0 V and 3.3 V carrier | 0.734 to 1.086 V | 0.3 to 1.4 V | envelope, 18 s a point |
+| switch settling at the slot end, S_a, S_b, S_c, venv 0.3 V and 1.4 V | 0.11, 0.05, 0.13 mV | 1 mV | envelope |
+| envelope detector power from vdd_hv, ibias included | 38.5 uW | | envelope |
+| comparator offset before trim, no mismatch | -10.3 mV | stretch | offset, about 2.5 min a sample |
+| comparator offset after trim, no mismatch | -8.0 mV | 6 mV, 3 sigma over mismatch | offset |
+| trim LSB at the comparator input | 2.65 mV | | offset |
+| logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns | 0, 0, 0 | flow, about 3 min |
+| logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 | 0, 0 | reset, under 1 s |
+
+The least differentiated input includes the comparator inputs' idle offset of about -14 mV from the S_c pedestal, which calibration trims out. The offset row misses its limit at tt and is open; the corner runs, the power bench and the residual offset over mismatch are listed with their state in signoff/pending.
 
 ## Setup and commands
 
