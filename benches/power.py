@@ -75,7 +75,7 @@ def logic_deck(header, logic, kit_cells, inputs_file, vdd):
     columns = read_columns(inputs_file, len(LOGIC_INPUTS))
     sources = []
     for index, (name, port) in enumerate(zip(LOGIC_INPUTS, LOGIC_PORTS)):
-        points = " ".join(f"{time:.4e} {value:.4f}" for time, value in columns[index])
+        points = " ".join(f"{time:.4e} {value:.4f}" for time, value in edges(columns[index], vdd))
         sources.append(f"v{name} {port} 0 pwl({points})")
     ports = " ".join(LOGIC_PORTS)
     outputs = ["data", "cal_done"] + [f"trim{c}_{k}" for c in (1, 2, 3) for k in range(5)] + \
@@ -101,6 +101,21 @@ echo "logic_current = $&i_logic"
 .endc
 .end
 """
+
+
+def edges(samples, vdd, ramp=0.3e-9):
+    """The recorded logic level as clean edges of the buffers' own ramp; every sample a breakpoint would take hours."""
+    level = samples[0][1] > vdd / 2
+    points = [(0.0, vdd * level)]
+    for (t0, v0), (t1, v1) in zip(samples, samples[1:]):
+        now = v1 > vdd / 2
+        if now != level:
+            crossing = t0 + (t1 - t0) * (vdd / 2 - v0) / (v1 - v0)
+            if crossing - ramp / 2 > points[-1][0]:
+                points += [(crossing - ramp / 2, vdd * level), (crossing + ramp / 2, vdd * now)]
+            level = now
+    points.append((samples[-1][0], vdd * level))
+    return points
 
 
 def read_columns(path, traces):

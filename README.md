@@ -15,13 +15,13 @@ jiaskdiff is a self-calibrating ASK demodulator for the 13.56 MHz interface of a
 
 ## Results
 
-All figures come from the schematic (xschem leaves with junction areas and estimated wire loads, SPICE above them), at tt (1.8 V, vdd_hv 3.3 V, 27 C) unless the row says otherwise, from `signoff sim signoff/jiaskdiff.toml BENCH --corner tt` runs of 2026-12-22. Nothing is drawn or extracted yet. The limit column gives the specification's limit; rows still open stand in signoff/pending.
+All figures come from the schematic (xschem leaves with junction areas and estimated wire loads, SPICE above them), at tt (1.8 V, vdd_hv 3.3 V, 27 C) unless the row says otherwise (ss_cold is ss, 1.62 V, 3.0 V, -40 C, high R and C; ff_hot is ff, 1.98 V, 3.6 V, 125 C, low R and C), from `signoff sim signoff/jiaskdiff.toml BENCH --corner tt` runs of 2026-12-22. Nothing is drawn or extracted yet. The limit column gives the specification's limit; rows still open stand in signoff/pending.
 
 | Figure | Value | Limit | Bench, CPU time on one core |
 |---|---|---|---|
-| bit errors, PRBS5 and runs of 1, 2, 4, 8 bits, 10% index, 2.0 V | 0 | 0 | prbs, about 10 min a point |
-| bit errors, same at 2.56% index (stretch) | 0 | 0 | prbs |
-| calibration done after reset release | 37.9 cycles | 48 | prbs |
+| bit errors, PRBS5 and runs of 1, 2, 4, 8 bits, 10% index, 2.0 V | 0 at tt, ss_cold and ff_hot | 0 | prbs, about 10 min a point |
+| bit errors, same at 2.56% index (stretch) | 0 at tt, ss_cold and ff_hot | 0 | prbs |
+| calibration done after reset release | 37.9, 38.0, 37.8 cycles at tt, ss_cold, ff_hot | 48 | prbs |
 | least differentiated input at a strobe, 10% index | 37.8 mV, 58.6% of the 64.5 mV envelope step | none | prbs |
 | follower output, 2.0 V and 3.3 V carrier | 0.734 to 1.086 V | 0.3 to 1.4 V | envelope, 18 s a point |
 | switch settling at the slot end, S_a, S_b, S_c, venv 0.3 V and 1.4 V | 0.11, 0.05, 0.13 mV | 1 mV | envelope |
@@ -32,7 +32,7 @@ All figures come from the schematic (xschem leaves with junction areas and estim
 | logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns | 0, 0, 0 | flow, about 3 min |
 | logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 | 0, 0 | reset, under 1 s |
 
-The least differentiated input includes the comparator inputs' idle offset of about -14 mV from the S_c pedestal, which calibration trims out. The offset row misses its limit at tt and is open; the corner runs, the power bench and the residual offset over mismatch are listed with their state in signoff/pending.
+The least differentiated input includes the comparator inputs' idle offset of about -14 mV from the S_c pedestal, which calibration trims out. The offset row misses its limit at tt and is open, as is the power row; signoff/pending gives their state. The analog supplies alone drew 88.5 uW at tt while receiving (power bench, first deck).
 
 ## Setup and commands
 
