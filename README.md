@@ -26,13 +26,14 @@ All figures come from the schematic (xschem leaves with junction areas and estim
 | follower output, 2.0 V and 3.3 V carrier | 0.734 to 1.086 V | 0.3 to 1.4 V | envelope, 18 s a point |
 | switch settling at the slot end, S_a, S_b, S_c, venv 0.3 V and 1.4 V | 0.11, 0.05, 0.13 mV | 1 mV | envelope |
 | envelope detector power from vdd_hv, ibias included | 38.5 uW | | envelope |
+| total power while receiving: analog supplies 88.5 uW, logic in kit cells 21.6 uW | 110.1 uW | 300 uW | power, about 5 min and 17 min for its two decks |
 | comparator offset before trim, no mismatch | -10.3 mV | stretch | offset, about 2.5 min a sample |
 | comparator offset after trim, no mismatch | -8.0 mV | 6 mV, 3 sigma over mismatch | offset |
 | trim LSB at the comparator input | 2.65 mV | | offset |
 | logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns | 0, 0, 0 | flow, about 3 min |
 | logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 | 0, 0 | reset, under 1 s |
 
-The least differentiated input includes the comparator inputs' idle offset of about -14 mV from the S_c pedestal, which calibration trims out. The offset row misses its limit at tt and is open, as is the power row; signoff/pending gives their state. The analog supplies alone drew 88.5 uW at tt while receiving (power bench, first deck).
+The least differentiated input includes the comparator inputs' idle offset of about -14 mV from the S_c pedestal, which calibration trims out. The offset row misses its limit at tt and is open; signoff/pending gives its state. The power figures come from the power bench's two decks run by hand from the same script at tt.
 
 ## Setup and commands
 
