@@ -11,9 +11,9 @@ xpg clk rst_n hold1 hold2 hold3 sa1 sa1_b sb1 sb1_b sc1 sc1_b lat1 rst1 sa2 sa2_
 + phase_gen
 
 xcore venv vref sa1 sa1_b sb1 sb1_b sc1 sc1_b lat1 rst1 sa2 sa2_b sb2 sb2_b sc2 sc2_b lat2 rst2 sa3
-+ sa3_b sb3 sb3_b sc3 sc3_b lat3 rst3 tp1_0 tp1_1 tp1_2 tp1_3 tp1_4 tn1_0 tn1_1 tn1_2 tn1_3 tn1_4
++ sa3_b sb3 sb3_b sc3 sc3_b lat3 rst3 sb1 sb1_b sa3 sa3_b sb1 sb1_b tp1_0 tp1_1 tp1_2 tp1_3 tp1_4 tn1_0 tn1_1 tn1_2 tn1_3 tn1_4
 + tp2_0 tp2_1 tp2_2 tp2_3 tp2_4 tn2_0 tn2_1 tn2_2 tn2_3 tn2_4 tp3_0 tp3_1 tp3_2 tp3_3 tp3_4 tn3_0
-+ tn3_1 tn3_2 tn3_3 tn3_4 half dec1 dec2 dec3 vdd vss core
++ tn3_1 tn3_2 tn3_3 tn3_4 half dec1 dec2 dec3 vdd vss jiaskdiff_core
 
 * logic inputs, each net loaded by a kit buffer
 xbi_slot_clk slot_clk vss vss vdd vdd lslot_clk_a sky130_fd_sc_hd__buf_1
