@@ -37,33 +37,6 @@ xcref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcref3 vref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcref4 vref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* estimated wire loads
-cw_venv venv vss 25f
-cw_vref vref vss 20f
-cw_half half vss 15f
-cw_sa1 sa1 vss 5f
-cw_sa1_b sa1_b vss 5f
-cw_sb1 sb1 vss 5f
-cw_sb1_b sb1_b vss 5f
-cw_sc1 sc1 vss 8f
-cw_sc1_b sc1_b vss 8f
-cw_lat1 lat1 vss 8f
-cw_sa2 sa2 vss 5f
-cw_sa2_b sa2_b vss 5f
-cw_sb2 sb2 vss 5f
-cw_sb2_b sb2_b vss 5f
-cw_sc2 sc2 vss 8f
-cw_sc2_b sc2_b vss 8f
-cw_lat2 lat2 vss 8f
-cw_sa3 sa3 vss 5f
-cw_sa3_b sa3_b vss 5f
-cw_sb3 sb3 vss 5f
-cw_sb3_b sb3_b vss 5f
-cw_sc3 sc3 vss 8f
-cw_sc3_b sc3_b vss 8f
-cw_lat3 lat3 vss 8f
-cw_dec1 dec1 vss 10f
-cw_dec2 dec2 vss 10f
-cw_dec3 dec3 vss 10f
+* no wire loads: the extracted netlist (signoff extract signoff/core.toml) carries the drawn wiring
 
 .ends

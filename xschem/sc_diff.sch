@@ -41,10 +41,13 @@ C {lab_pin.sym} 280 -260 0 0 {name=l14 lab=sb_b}
 C {lab_pin.sym} 320 -230 0 1 {name=l15 lab=venv}
 C {lab_pin.sym} 320 -260 0 1 {name=l16 lab=vdd}
 T {sampling capacitor} 600 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C1a model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 1 {name=l17 lab=vdiff}
 C {lab_pin.sym} 600 -370 0 1 {name=l18 lab=x}
-T {W=L=10: 206 fF} 630 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=C1b model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 -430 0 1 {name=l60 lab=vdiff}
+C {lab_pin.sym} 700 -370 0 1 {name=l61 lab=x}
+T {two units of W=L=7 (103.3 fF each: 2 fF/um2 x 49 + 0.19 fF/um x 28), 207 fF; two of the 16 active units of the layout's common-centroid array (6 x 6 with a dummy ring)} 630 -480 0 0 0.2 0.2 {}
 T {reference switch} 900 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -400 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 1 {name=l19 lab=vdiff}
@@ -59,9 +62,12 @@ C {lab_pin.sym} 920 -230 0 1 {name=l25 lab=vdiff}
 C {lab_pin.sym} 920 -260 0 1 {name=l26 lab=vdd}
 T {dummy for the comparator reference} 1200 -520 0 0 0.2 0.2 {}
 T {outer plate floats like x at the strobe} 1230 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C2a model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -430 0 1 {name=l27 lab=vdum}
 C {lab_pin.sym} 1200 -370 0 1 {name=l28 lab=xd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -400 0 0 {name=C2b model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -430 0 1 {name=l62 lab=vdum}
+C {lab_pin.sym} 1300 -370 0 1 {name=l63 lab=xd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -400 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l29 lab=vdum}
 C {lab_pin.sym} 1480 -400 0 0 {name=l30 lab=sc}
