@@ -1,27 +1,12 @@
-# jiaskdiff_core: analog core of the ASK demodulator, drawn with Magic's sky130 device generators.
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/jiaskdiff_core.tcl
-# Writes build/layout/jiaskdiff_core.gds.
-#
-# Floor plan, bottom to top: comparators 3, 2, 1 (two rows each); the row of the four differentiators' switches;
-# the common-centroid array of sampling capacitors with its dummy ring, the two stand-in loads of the
-# fourth differentiator and the vref decoupling capacitor.  Global nets run on metal3 columns (the
-# spine) at the right, where the ports are labelled.
-#
-# Every row has one line of transistors (each in its own guard ring).  Sources and drains rise on
-# metal1 to the upper bank of metal2 tracks; gates and bodies fall on metal1 to the lower bank.
-# Nets that need both banks, other rows or the spine are joined by metal3 columns.
-# The other device sizes below copy xschem/latch_comp.sch and xschem/sc_diff.sch; LVS reports any difference.
-
-# ---------------------------------------------------------------- sizes that may change
-set INW 2.0         ;# comparator input pair XMinp/XMinn, W (um)
-set INL 0.5         ;# and L
+# sizes that may change
+set INW 4.0         ;# comparator input pair XMinp/XMinn, W (um)
+set INL 1.0         ;# and L
 set INMODEL nfet_01v8_lvt
 set CU 7.0          ;# side of a unit MIM of the sampling capacitors (um); each Cs is two units (207 fF)
 set CIN4 2.75       ;# side of the fourth differentiator's stand-in loads
 set CREF 25.0       ;# side of each of the four vref decoupling units
 
-# ---------------------------------------------------------------- drawing helpers
+# drawing helpers
 set TOP jiaskdiff_core
 load $TOP -force
 snap internal
@@ -71,7 +56,7 @@ proc m3col {net x y1 y2 {w 0.3}} {
     rect metal3 [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2
 }
 
-# ---------------------------------------------------------------- devices
+# devices
 set DEVCELL [dict create]
 proc devcell {model w l} {
     global DEVCELL TOP
@@ -112,7 +97,7 @@ proc place_run {devs x0 dir prevmodel} {
     return [list $out $x]
 }
 
-# ---------------------------------------------------------------- rows
+# rows
 # A row: devices at height y0; banks U (upper) and L (lower) of metal2 tracks.
 # tracks: list of groups, each group a list of nets sharing one track (their spans must not overlap).
 set TPITCH 0.5
@@ -231,7 +216,7 @@ proc tracks_draw {row} {
     }
 }
 
-# ---------------------------------------------------------------- comparator (latch_comp), two rows
+# comparator (latch_comp), two rows
 # Row a: the input pair, the cross-coupled pair, the precharge devices and the trim units and their drivers,
 # mirrored about the tail device (x = 0).  Row b, under it: the equaliser on x = 0 with the output
 # inverters and the SR latch mirrored about it, then the tail precharge and the reset inverter.
@@ -352,7 +337,7 @@ proc row_height {placed ntu ntl} {
     return [list [expr {$hmax + 0.9 + ($ntl - 1) * $TPITCH + 0.15}] [expr {$hmax + 0.9 + ($ntu - 1) * $TPITCH + 0.15}]]
 }
 
-# ---------------------------------------------------------------- differentiators (sc_diff), one row of four
+# differentiators (sc_diff), one row of four
 proc scd_placed {} {
     set out {}
     set x -1e9
@@ -411,7 +396,7 @@ proc scd_tracks {} {
     return [list $u $l]
 }
 
-# ---------------------------------------------------------------- build the rows, bottom to top
+# build the rows, bottom to top
 set y 0.0
 set rowsorder {}
 foreach k {3 2 1} {
@@ -435,7 +420,7 @@ set y [expr {$y + $above}]
 lappend rowsorder scd
 set YSCDTOP $y
 
-# ---------------------------------------------------------------- comparator links
+# comparator links
 proc devx {row inst} {
     global PLACED
     foreach d $PLACED($row) { if {[lindex $d 0] eq $inst} { return [lindex $d 7] } }
@@ -477,7 +462,7 @@ foreach k {1 2 3} {
 }
 set SPINEX [expr {$RIGHTX + 3.0}]
 
-# ---------------------------------------------------------------- comparator inputs: straight up to the differentiators
+# comparator inputs: straight up to the differentiators
 set XIN {1 7.0 2 9.0 3 11.0}
 foreach k {1 2 3} {
     set d [dict get $XIN $k]
@@ -503,7 +488,7 @@ foreach {d rows} {
     }
 }
 
-# ---------------------------------------------------------------- sampling capacitor array
+# sampling capacitor array
 # 6 x 6 units of CU x CU, the outer ring dummies tied to vss. Active units (c, r), c, r = 1..4:
 #   r4: D2 R2 D1 R1
 #   r3: D4 R4 D3 R3
@@ -588,7 +573,7 @@ rect metal3 [expr {[ax 0] + $M3_L}] [expr {[ay 5] - $M3_H}] [expr {[ax 5] + $M3_
 set YVS [ay 0]
 for {set c 0} {$c < 6} {incr c} { via2 [expr {[ax $c] + ($CM_R + $M4S_L) / 2.0}] $YVS }
 
-# ---------------------------------------------------------------- the fourth differentiator's loads (vdiff4, vdum4 to vss)
+# the fourth differentiator's loads (vdiff4, vdum4 to vss)
 set cinunit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $CIN4 l $CIN4]
 load $TOP
 set CI_M3L [expr {-($CIN4/2.0 + 0.93)}]
@@ -613,7 +598,7 @@ foreach {name net} {xcin4 vdiff4 xcdum4 vdum4} {
 }
 set CAPRIGHT [expr {$xs - $CI_M3L}]
 
-# ---------------------------------------------------------------- spine: global nets on metal3 columns, ports labelled
+# spine: global nets on metal3 columns, ports labelled
 set PORTS {venv vref
  sa1 sa1_b sb1 sb1_b sc1 sc1_b lat1 rst1
  sa2 sa2_b sb2 sb2_b sc2 sc2_b lat2 rst2
@@ -647,7 +632,7 @@ foreach net $SPORDER {
 }
 set SPINEEND $x
 
-# ---------------------------------------------------------------- vref decoupling: 2 x 2 units, top plates vref, bottom plates vss
+# vref decoupling: 2 x 2 units, top plates vref, bottom plates vss
 set refunit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $CREF l $CREF]
 load $TOP
 set CR_M3L [expr {-($CREF/2.0 + 0.93)}]
@@ -706,10 +691,10 @@ foreach net $SPORDER {
     port make
 }
 
-# ---------------------------------------------------------------- tracks last (their spans include every tap)
+# tracks last (their spans include every tap)
 foreach r $rowsorder { tracks_draw $r }
 
-# ---------------------------------------------------------------- write
+# write
 select top cell
 expand
 file mkdir build/layout

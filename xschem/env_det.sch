@@ -91,18 +91,18 @@ C {lab_pin.sym} 1520 -130 0 1 {name=l47 lab=foot}
 C {lab_pin.sym} 1520 -160 0 1 {name=l48 lab=vdd_hv}
 T {15 units: 7.5 uA, 5.5 uA of it into the divider, 2 uA for the stack} 1560 -170 0 0 0.2 0.2 {}
 T {wire loads} 1800 -420 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -300 0 0 {name=cw_mean m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1800 -300 0 0 {name=cw_mean m=1 value=3f}
 C {lab_pin.sym} 1800 -330 0 1 {name=l49 lab=mean}
 C {lab_pin.sym} 1800 -270 0 1 {name=l50 lab=vss}
-C {capa.sym} 1900 -300 0 0 {name=cw_gate m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1900 -300 0 0 {name=cw_gate m=1 value=2f}
 C {lab_pin.sym} 1900 -330 0 1 {name=l51 lab=gate}
 C {lab_pin.sym} 1900 -270 0 1 {name=l52 lab=vss}
-C {capa.sym} 2000 -300 0 0 {name=cw_venv m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2000 -300 0 0 {name=cw_venv m=1 value=10f}
 C {lab_pin.sym} 2000 -330 0 1 {name=l53 lab=venv}
 C {lab_pin.sym} 2000 -270 0 1 {name=l54 lab=vss}
-C {capa.sym} 2100 -300 0 0 {name=cw_ibias m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2100 -300 0 0 {name=cw_ibias m=1 value=3f}
 C {lab_pin.sym} 2100 -330 0 1 {name=l55 lab=ibias}
 C {lab_pin.sym} 2100 -270 0 1 {name=l56 lab=vss}
-C {capa.sym} 2200 -300 0 0 {name=cw_foot m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2200 -300 0 0 {name=cw_foot m=1 value=2f}
 C {lab_pin.sym} 2200 -330 0 1 {name=l57 lab=foot}
 C {lab_pin.sym} 2200 -270 0 1 {name=l58 lab=vss}

@@ -80,13 +80,13 @@ C {lab_pin.sym} 1480 -260 0 0 {name=l34 lab=sc_b}
 C {lab_pin.sym} 1520 -230 0 1 {name=l35 lab=vdum}
 C {lab_pin.sym} 1520 -260 0 1 {name=l36 lab=vdd}
 T {wire loads} 1800 -520 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -400 0 0 {name=cw_x m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1800 -400 0 0 {name=cw_x m=1 value=2f}
 C {lab_pin.sym} 1800 -430 0 1 {name=l37 lab=x}
 C {lab_pin.sym} 1800 -370 0 1 {name=l38 lab=vss}
-C {capa.sym} 1900 -400 0 0 {name=cw_vdiff m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1900 -400 0 0 {name=cw_vdiff m=1 value=2f}
 C {lab_pin.sym} 1900 -430 0 1 {name=l39 lab=vdiff}
 C {lab_pin.sym} 1900 -370 0 1 {name=l40 lab=vss}
-C {capa.sym} 2000 -400 0 0 {name=cw_vdum m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2000 -400 0 0 {name=cw_vdum m=1 value=2f}
 C {lab_pin.sym} 2000 -430 0 1 {name=l41 lab=vdum}
 C {lab_pin.sym} 2000 -370 0 1 {name=l42 lab=vss}
 T {off copies of S_a and S_b: x parasitics on xd} 1200 -100 0 0 0.2 0.2 {}
@@ -110,6 +110,6 @@ C {lab_pin.sym} 1520 110 0 1 {name=l55 lab=xd}
 C {lab_pin.sym} 1480 140 0 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 1520 170 0 1 {name=l57 lab=venv}
 C {lab_pin.sym} 1520 140 0 1 {name=l58 lab=vdd}
-C {capa.sym} 2100 -400 0 0 {name=cw_xd m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2100 -400 0 0 {name=cw_xd m=1 value=2f}
 C {lab_pin.sym} 2100 -430 0 1 {name=l59 lab=xd}
 C {lab_pin.sym} 2100 -370 0 1 {name=l60 lab=vss}
