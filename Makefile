@@ -6,10 +6,16 @@ VLNGGEN ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/
 KIT_LIB ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists cosim logic test clean
-all: netlists cosim logic
+.PHONY: all netlists cosim logic prbs test prbs-phases clean
+all: netlists cosim logic prbs
 
 netlists: $(NETLISTS)
+
+# own subcells of a schematic, recursively: every symbol it places that has a .sym in xschem/
+subcells = $(sort $(foreach cell,$(shell sed -n 's/^C {\([^}/]*\)\.sym}.*/\1/p' xschem/$(1).sch),\
+  $(if $(wildcard xschem/$(cell).sym),$(cell) $(if $(wildcard xschem/$(cell).sch),$(call subcells,$(cell))))))
+$(foreach cell,$(XSCHEM_CELLS),$(eval build/xschem/$(cell).spice: \
+  $(foreach sub,$(call subcells,$(cell)),$(wildcard xschem/$(sub).sym xschem/$(sub).sch))))
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -41,8 +47,67 @@ build/logic/demod_logic.spice: rtl/demod_logic.sv tools/verilog_to_spice.py
 	  tee -o build/logic/stat.txt stat -liberty $(KIT_LIB); write_verilog -noattr -noexpr build/logic/demod_logic.v"
 	python3 tools/verilog_to_spice.py build/logic/demod_logic.v $(KIT_SPICE) $@
 
-test:
-	python3 -m pytest -q tests
+# the prbs bench's pattern, carrier source and timing, committed
+PRBS_FILES := benches/prbs_pattern.txt benches/prbs_bits.inc benches/prbs_timing.txt
+
+prbs: $(PRBS_FILES)
+
+$(PRBS_FILES) &: benches/make_prbs.py
+	python3 benches/make_prbs.py
+
+# pytest in a virtual environment of the build, so that a fresh machine needs nothing beyond python3
+VENV := build/venv
+
+$(VENV)/installed: requirements-test.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements-test.txt
+	touch $@
+
+test: $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
+
+# whole pattern at each slot offset, 2.0 and 3.3 V at tt; not part of CI (eight runs of about ten CPU-minutes)
+PRBS_OFFSETS := 0 1 2 3
+
+prbs-phases: all
+	status=0; for offset in $(PRBS_OFFSETS); do \
+	  python3 benches/make_prbs.py --offset $$offset --out build/prbs_phases/offset$$offset || exit 1; \
+	  signoff sim -j 2 -D prbs=build/prbs_phases/offset$$offset signoff/jiaskdiff.toml prbs --corner tt \
+	    --at amp=2.0,3.3 --at index=0.1 --out build/prbs_phases/offset$$offset/signoff || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
+
+# offset bench: calibration logic and carrier controller in one Icarus model
+.PHONY: offset_bench
+all: offset_bench
+offset_bench: build/cosim/offset_bench
+
+build/cosim/offset_bench: benches/offset_bench.sv rtl/demod_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# drawn core: layout from the Magic Tcl script, the schematic that LVS compares it with, a picture
+.PHONY: layout layout-png
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/jiaskdiff_core.gds build/layout/jiaskdiff_core.spice
+
+build/layout/jiaskdiff_core.gds: layout/jiaskdiff_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/jiaskdiff_core.tcl > build/layout/magic.log 2>&1 || { tail -30 build/layout/magic.log; exit 1; }
+	@grep -q 'wrote build/layout/jiaskdiff_core.gds' build/layout/magic.log || { tail -30 build/layout/magic.log; exit 1; }
+
+# the core with its two leaf schematics; the leaves' estimated wire loads (cw_*) are left out,
+# since the extracted netlist carries the drawn wiring and LVS refuses ideal elements
+build/layout/jiaskdiff_core.spice: spice/core.spice build/xschem/sc_diff.spice build/xschem/latch_comp.spice
+	@mkdir -p $(@D)
+	{ cat spice/core.spice; for f in build/xschem/sc_diff.spice build/xschem/latch_comp.spice; do \
+	  grep -v '^\*\*' $$f | sed '/^cw_/d'; done; } > $@
+
+layout-png: doc/jiaskdiff_core.png
+
+doc/jiaskdiff_core.png: build/layout/jiaskdiff_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@

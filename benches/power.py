@@ -1,14 +1,25 @@
 #!/usr/bin/env python3
 """Power while receiving: the analog supplies of the whole circuit, then the logic alone in kit cells."""
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-WINDOW = (4.5e-6, 6.5e-6)
-LOGIC_INPUTS = ["slot_clk", "rst_n", "slot0", "dec1", "dec2", "dec3", "thr0", "thr1", "thr2", "thr3"]
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+from prbs_timing import read_timing  # noqa: E402
+from wrdata import CaptureError, read_traces  # noqa: E402
+
+# two microseconds of reception, from the third bit of the pattern on
+SKIP_BITS = 2.5
+LENGTH = 2e-6
+LOGIC_INPUTS = ["xdut.slot_clk", "xdut.rst_sync_n", "xdut.slot0", "xdut.dec1", "xdut.dec2", "xdut.dec3",
+                "thr0", "thr1", "thr2", "thr3"]
 LOGIC_PORTS = ["slot_clk", "rst_n", "slot0", "decision_0", "decision_1", "decision_2", "thr_0", "thr_1", "thr_2", "thr_3"]
+LOGIC_OUTPUTS = (["data", "cal_done"] + [f"trim{c}_{k}" for c in (1, 2, 3) for k in range(5)]
+                 + [f"hold_{k}" for k in range(3)] + ["half"]
+                 + [f"trim_{side}{c}_{k}" for c in (1, 2, 3) for side in ("pos", "neg") for k in range(5)])
 
 
 class BenchError(Exception):
@@ -39,21 +50,30 @@ def figure(output, name):
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", output)
     if len(found) != 1:
         raise BenchError(f"expected one value of {name}, found {len(found)}")
-    return float(found[0])
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} = {found[0]} is not a number")
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {found[0]} is not finite")
+    return value
 
 
-def analog_deck(root, header, netlist):
-    prbs = (root / "benches" / "prbs.sp").read_text()
-    circuit = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", prbs).replace("$ROOT", str(root))
-    circuit = re.sub(r"(?im)^\.end\s*$", "", circuit)
-    title, body = circuit.split("\n", 1)
-    start, stop = WINDOW
-    saves = " ".join(f"xdut.{net}" for net in ["lslot_clk_a", "lrst_n_a", "lslot0_a", "ldec1_a", "ldec2_a", "ldec3_a",
-                                                "lthr0_a", "lthr1_a", "lthr2_a", "lthr3_a"])
+def analog_deck(root, header, netlist, window):
+    start, stop = window
+    benches = root / "benches"
+    saves = " ".join(LOGIC_INPUTS)
     return f"""power bench, analog supplies of the whole circuit
 .include {header}
 .include {netlist}
-{body}
+.model demod_cosim d_cosim simulation="{root}/build/cosim/demod_cosim.so" delay=8n
+.model demod_status d_cosim simulation="ivlng" sim_args=["{root}/build/cosim/demod_status"] delay=8n irreversible=2
+.include {root}/spice/core.spice
+.include {root}/spice/jiaskdiff.spice
+.include {benches}/logic_cosim.spice
+.include {benches}/prbs_bits.inc
+.include {benches}/prbs_sources.inc
+
 .control
 set num_threads=1
 option klu
@@ -65,24 +85,37 @@ meas tran i_vdd avg vdd#branch from={start} to={stop}
 meas tran i_vhv avg vhv#branch from={start} to={stop}
 echo "vdd_current = $&i_vdd"
 echo "vdd_hv_current = $&i_vhv"
-wrdata logic_inputs.txt {saves}
+wrdata logic_inputs.txt {" ".join(f"v({net})" for net in LOGIC_INPUTS)}
 .endc
 .end
 """
 
 
-def logic_deck(header, logic, kit_cells, inputs_file, vdd):
-    columns = read_columns(inputs_file, len(LOGIC_INPUTS))
+def subckt_ports(path, name="demod_logic"):
+    """Ports of a subcircuit, continuation lines included."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}")
+    found = re.findall(rf"(?im)^\.subckt\s+{name}\b((?:.*)(?:\n\+.*)*)", text)
+    if len(found) != 1:
+        raise BenchError(f"{path}: expected one .subckt {name}, found {len(found)}")
+    return found[0].replace("\n+", " ").split()
+
+
+def logic_deck(header, logic, kit_cells, inputs_file, vdd, window):
+    expected = LOGIC_PORTS + LOGIC_OUTPUTS + ["vdd", "vss"]
+    if subckt_ports(logic) != expected:
+        raise BenchError(f"{logic}: the ports of demod_logic are not, in order, {' '.join(expected)}")
+    columns = read_traces(inputs_file, len(LOGIC_INPUTS))
     sources = []
-    for index, (name, port) in enumerate(zip(LOGIC_INPUTS, LOGIC_PORTS)):
-        points = " ".join(f"{time:.4e} {value:.4f}" for time, value in edges(columns[index], vdd))
-        sources.append(f"v{name} {port} 0 pwl({points})")
+    for samples, port in zip(columns, LOGIC_PORTS):
+        points = " ".join(f"{time:.4e} {value:.4f}" for time, value in edges(samples, vdd))
+        sources.append(f"v{port} {port} 0 pwl({points})")
     ports = " ".join(LOGIC_PORTS)
-    outputs = ["data", "cal_done"] + [f"trim{c}_{k}" for c in (1, 2, 3) for k in range(5)] + \
-        [f"hold_{k}" for k in range(3)] + ["half"] + \
-        [f"trim_{side}{c}_{k}" for c in (1, 2, 3) for side in ("pos", "neg") for k in range(5)]
+    outputs = LOGIC_OUTPUTS
     loads = "\n".join(f"c_{net} {net} 0 5f" for net in outputs)
-    start, stop = WINDOW
+    start, stop = window
     return f"""power bench, logic alone in kit cells
 .include {header}
 .include {kit_cells}
@@ -118,17 +151,11 @@ def edges(samples, vdd, ramp=0.3e-9):
     return points
 
 
-def read_columns(path, traces):
-    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise BenchError(f"{path} is empty")
-    result = [[] for _ in range(traces)]
-    for number, row in enumerate(rows, 1):
-        if len(row) != 2 * traces:
-            raise BenchError(f"{path}:{number}: expected {2 * traces} columns")
-        for trace in range(traces):
-            result[trace].append((float(row[2 * trace]), float(row[2 * trace + 1])))
-    return result
+def powers(analog_output, logic_output, vdd, vdd_hv):
+    """Power in uW from the supply currents that the decks print, which flow into the sources and so are negative."""
+    analog = -1e6 * (vdd * figure(analog_output, "vdd_current") + vdd_hv * figure(analog_output, "vdd_hv_current"))
+    logic = -1e6 * vdd * figure(logic_output, "logic_current")
+    return {"analog_power_uw": analog, "logic_power_uw": logic, "power_uw": analog + logic}
 
 
 def main():
@@ -137,21 +164,22 @@ def main():
         folder = Path(setting("DIR"))
         header, netlist = setting("HEADER"), setting("NETLIST")
         vdd, vdd_hv = float(setting("VDD")), float(setting("VDD_HV"))
-        logic = root / "build" / "logic" / "demod_logic.spice"
-        if not logic.exists():
-            raise BenchError(f"{logic} is missing: run make logic")
+        timing = read_timing(root / "benches" / "prbs_timing.txt")
+        first = timing["start"] + SKIP_BITS * timing["period"]
+        window = (first, first + LENGTH)
+        logic_netlist = root / "build" / "logic" / "demod_logic.spice"
+        if not logic_netlist.exists():
+            raise BenchError(f"{logic_netlist} is missing: run make logic")
         kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-        output = run(analog_deck(root, header, netlist), folder, "analog")
-        analog_uw = -1e6 * (vdd * figure(output, "vdd_current") + vdd_hv * figure(output, "vdd_hv_current"))
-        output = run(logic_deck(header, logic, kit_cells, folder / "logic_inputs.txt", vdd), folder, "logic")
-        logic_uw = -1e6 * vdd * figure(output, "logic_current")
-    except (BenchError, OSError, ValueError) as error:
+        analog = run(analog_deck(root, header, netlist, window), folder, "analog")
+        logic = run(logic_deck(header, logic_netlist, kit_cells, folder / "logic_inputs.txt", vdd, window), folder, "logic")
+        figures = powers(analog, logic, vdd, vdd_hv)
+    except (BenchError, CaptureError, OSError, ValueError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
-    print(f"analog_power_uw = {analog_uw:.2f}")
-    print(f"logic_power_uw = {logic_uw:.2f}")
-    print(f"power_uw = {analog_uw + logic_uw:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
     return 0
 
 

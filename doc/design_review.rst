@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below was shown with a worked case. A second reading of the plan added cases S1 to S5, which were checked against the design as built. The last column says whether the covering test or run exists in this repository today.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was shown with a worked case. A second reading of the plan added cases S1 to S5, which were checked against the design as built. A review of the first whole circuit, probed by simulation, added T1 to T10, and a review of the amended plan T11 and T12. The last column says whether the covering test or run exists in this repository today.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - minor
      - The comparator sits on the S_c node and the MIM top plate faces it.
      - LVS of the drawn core
-     - no
+     - yes
    * - S1
      - At 3.3 V amplitude and 24 dB SNR a threshold code fixed by index alone leaves the comparator 3.3 sigma from noise, about 3e-3 bit errors, while every bit-error row runs at 2.0 V.
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The offset row can pass on the schematic while strobe coupling in the drawn channel adds offset that calibration cannot see.
      - serious
      - A configuration of kind analog for the drawn core, with DRC, LVS, extraction and the offset mismatch run on the extracted netlist.
-     - core_layout in the pending list
-     - no
+     - signoff/core.toml (drc, lvs, pex, core_offset_residual)
+     - yes
    * - S3
      - Nothing checks the logic's delay from slot clock to trim outputs, and d_cosim gives it none.
      - serious
@@ -114,4 +114,76 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - The hold now opens only S_b, so S_a and S_c sample venv in every slot of calibration and Cs always holds a fresh sample. The hold ends in the channel's sample slot, before its next differentiation.
      - prbs bench started with supplies and vref ramped from zero
+     - yes
+   * - T1
+     - Switch edges on venv (23 kohm) coincided with a channel's S_a or S_b opening: channel 1's S_b net also drove the fourth differentiator's S_a and S_c, and channel 1's S_a and channel 2's S_b shared an edge. Calibration, with every S_b held open, saw none of these kicks, which left a systematic residual of -8.1 mV at tt and -17.0 mV at ff_hot.
+     - serious
+     - The fourth differentiator has its own phases. Channel 2 and the fourth differentiator switch on late clocks, about 3.5 ns after channels 1 and 3, from two matched RC taps on ck and ckn. S_b closes 9 to 11 ns into its slot like S_a, so no closing falls on an opening at the slot edge.
+     - phase_gen bench (venv_edge_spacing at every corner); offset bench (state_diff_mv, calibration against reception)
+     - yes
+   * - T2
+     - With a 12 mV raw sigma, a 2.65 mV LSB and the calibration centre at +5.7 LSB at ff_hot, 2% of channels reached the end of the 5-bit search, and thr = 12 asked for 48.8 mV of step at ff_hot.
+     - serious
+     - T1 removed first, then the comparator input pair grown from 2/0.5 to 4/1, which took the comparator's own offset sigma from 6.6 to 3.7 mV in a 16-sample run of the comparator alone.
+     - offset_raw, offset_residual, the offset bench's code_margin
+     - yes
+   * - T3
+     - The offset bench's own buffers loaded S_b with four switches and S_a with one, a false state difference of 1.5 to 2.8 mV.
+     - serious
+     - The offset bench drives the real core from phase_gen behind env_det, in one transient with the product's search.
+     - offset bench
+     - yes
+   * - T4
+     - Every carrier change in the prbs bench fell about 1 ns before a slot-0 start, so channel 1 never toggled data and a dead channel 1 would pass.
+     - serious
+     - The pattern runs at each of the four slot offsets, and the prbs bench prints the toggles that each channel caused.
+     - prbs toggle rows at every corner; make prbs-phases outside CI
+     - yes
+   * - T5
+     - The bit-error counter read each bit at one instant, accepting latencies of 3 to 151 ns against 58 to 160 ns in the design, and ignored glitches.
+     - serious
+     - Data edges are matched to pattern transitions within a latency window, and an unmatched edge or transition counts as an error.
+     - counter tests with spread edges, a glitch and a short capture
+     - yes
+   * - T6
+     - The least differentiated input included the -14 mV idle input, so 58.6% was printed where the comparator saw about 80%.
+     - serious
+     - Each channel's input is taken against its own idle input.
+     - prbs figure test with a nonzero idle level; model_agreement
+     - test: yes; model: no
+   * - T7
+     - The two logic copies read the input bridge's unknown band differently, so a slot clock edge through x counted twice in the Icarus copy.
+     - latent
+     - One switching level in the bridge, and the prbs bench fails when the copies disagree.
+     - prbs bench
+     - yes
+   * - T8
+     - prbs_figures and the power bench passed nan (bit_errors = 10 with exit 0).
+     - serious
+     - One strict reader of ngspice output serves every script.
+     - tests with nan, short and garbled files
+     - yes
+   * - T9
+     - A schematic writer overwrote 21 committed files, and netlists did not depend on their subcells, which left a stale phase_gen netlist.
+     - serious
+     - The schematics are the only source, and every netlist depends on the schematics and symbols that it uses.
+     - make after touching a subcell
+     - yes
+   * - T10
+     - The README's test command failed on a fresh machine, because nothing installed pytest.
+     - serious
+     - make test installs pytest into a virtual environment under build/.
+     - CI calls the README's command with an empty HOME
+     - yes
+   * - T11
+     - Meeting T1 by delaying S_b alone stretches the S_a to S_b interval past 1.5 cycles and leaves 8 to 10 mV of ripple in reception that calibration never sees.
+     - serious
+     - Whole edge sets move, so each differentiator's own S_a and S_b openings stay three slots apart. The late clocks for S_a and S_b come from two matched taps, so both openings pass the rising RC node and the tap's rise-fall difference cancels.
+     - phase_gen bench (differentiation_interval at every corner); offset bench's state difference
+     - yes
+   * - T12
+     - An offset bench that runs env_det, phase_gen and the core through a whole calibration costs 4 to 6 CPU-minutes a sample, more than CI can give 90 samples.
+     - serious
+     - One transient trims and measures all three channels, with the search and the trip points together.
+     - CPU time of each bench in the README; CI wall time
      - yes

@@ -19,21 +19,22 @@ All figures come from the schematic (xschem leaves with junction areas and estim
 
 | Figure | Value | Limit | Bench, CPU time on one core |
 |---|---|---|---|
-| bit errors, PRBS5 and runs of 1, 2, 4, 8 bits, 10% index, 2.0 V | 0 at tt, ss_cold and ff_hot | 0 | prbs, about 10 min a point |
-| bit errors, same at 2.56% index (stretch) | 0 at tt, ss_cold and ff_hot | 0 | prbs |
+| bit errors, PRBS5 and runs of 1, 2, 4, 8 bits at every slot offset, 10% index, 2.0 V | 0 at tt; 0 at ss_cold and ff_hot with the earlier pattern at one slot offset | 0 | prbs, about 10 min a point |
+| bit errors, same at 2.56% index (stretch) | 2 at tt (a false rise late in the run of eight zeros, at slot offset 3) | 0 | prbs |
+| data toggles caused by channels 1, 2 and 3, 10% index | 9, 6, 8 at tt | at least 1 each | prbs |
 | calibration done after reset release | 37.9, 38.0, 37.8 cycles at tt, ss_cold, ff_hot | 48 | prbs |
-| least differentiated input at a strobe, 10% index | 37.8 mV, 58.6% of the 64.5 mV envelope step | none | prbs |
+| least differentiated input at a strobe above the channel's idle input, 10% index | 57.3 mV, 89.1% of the 64.3 mV envelope step | none | prbs |
 | follower output, 2.0 V and 3.3 V carrier | 0.734 to 1.086 V | 0.3 to 1.4 V | envelope, 18 s a point |
 | switch settling at the slot end, S_a, S_b, S_c, venv 0.3 V and 1.4 V | 0.11, 0.05, 0.13 mV | 1 mV | envelope |
 | envelope detector power from vdd_hv, ibias included | 38.5 uW | | envelope |
-| total power while receiving: analog supplies 88.5 uW, logic in kit cells 21.6 uW | 110.1 uW | 300 uW | power, about 5 min and 17 min for its two decks |
+| total power while receiving: analog supplies 100.8 uW, logic in kit cells 22.1 uW | 122.8 uW | 300 uW | power, about 5 min and 17 min for its two decks |
 | comparator offset before trim, no mismatch | -10.3 mV | stretch | offset, about 2.5 min a sample |
 | comparator offset after trim, no mismatch | -8.0 mV | 6 mV, 3 sigma over mismatch | offset |
 | trim LSB at the comparator input | 2.65 mV | | offset |
 | logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns | 0, 0, 0 | flow, about 3 min |
 | logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 | 0, 0 | reset, under 1 s |
 
-The least differentiated input includes the comparator inputs' idle offset of about -14 mV from the S_c pedestal, which calibration trims out. The offset row misses its limit at tt and is open; signoff/pending gives its state. The power figures come from the power bench's two decks run by hand from the same script at tt.
+The least differentiated input is taken above each channel's idle input (its input at strobes away from any transition), because calibration trims out that idle level. At tt the idle inputs are -20.7, -34.2 and -21.7 mV on channels 1, 2 and 3. The offset row misses its limit at tt and is open; signoff/pending gives its state. The power figures come from `signoff sim signoff/jiaskdiff.toml power --corner tt`.
 
 ## Setup and commands
 
@@ -44,7 +45,9 @@ make all && signoff sim signoff/jiaskdiff.toml prbs --corner tt    # the whole d
 make all && make test                                              # the measurement tests
 ```
 
-`signoff run signoff/jiaskdiff.toml` runs every bench at every corner, and `.ci/run` does what CI does.
+`make test` installs pytest (requirements-test.txt) into a virtual environment under build/venv on its first run. `signoff run signoff/jiaskdiff.toml` runs every bench at every corner, and `.ci/run` does what CI does.
+
+The prbs pattern is written by `benches/make_prbs.py`, together with the bench's timing file (bit period, start, stretched bits and the data latency window that the bit-error counter accepts, 40 to 180 ns). In CI the pattern runs in four segments, each one slot later than the one before, so that every slot phase and every channel is exercised. `make prbs-phases` runs the whole pattern at each of the four slot offsets, at 2.0 and 3.3 V and tt, in build/prbs_phases; it is not part of CI.
 
 ## Ports
 
@@ -68,8 +71,8 @@ make all && make test                                              # the measure
 | xschem/ | leaf schematics: env_det, sc_diff, latch_comp, phase_gen and its gates |
 | spice/ | core (three channels and the vref capacitor) and the top, jiaskdiff |
 | rtl/ | demod_logic and its d_cosim wrapper |
-| benches/ | ngspice decks and command benches: prbs, envelope, offset, power, reset |
-| tools/ | bit-error counter and prbs figures, netlist conversion for the power bench |
+| benches/ | ngspice decks and command benches: prbs, envelope, offset, power, reset; the d_cosim view of the logic (logic_cosim.spice) |
+| tools/ | bit-error counter, prbs figures, the strict reader of wrdata and timing files, netlist conversion for the power bench |
 | tests/ | tests of the measurement code, their cases, planted faults |
 | signoff/ | configuration, the locked limits' copy, pending list |
 | doc/ | design review, design notes |

@@ -5,7 +5,7 @@ The first offset bench put the channel's trip point in reception about 236 mV aw
 Three changes make calibration the same as reception without a signal.
 
 - The dummy Cs no longer returns to ground. Its outer plate floats on a node with off copies of S_a and S_b, so both inputs carry the same capacitances.
-- The comparator always strobes with the outer plate floating. S_b opens on the same clock phase as S_a did at the end of the sample slot, and the strobe comes 2 ns later. S_a opens first and S_c 1.5 ns after it, so the charge injections of S_a and S_b, equal switches at nearly the same level, cancel in the difference, and S_c always switches at vref.
+- The comparator always strobes with the outer plate floating. S_b opens on the same clock phase as S_a did at the end of the sample slot, and the strobe comes 2 ns later. S_c opens first, on the undelayed clock, and S_a about 1.5 ns later, so the comparator side already floats when S_a injects its charge. The injections of S_a (in calibration) and S_b (in reception), equal switches at nearly the same level, then leave the same step on the floating plate in both modes.
 - The calibration hold opens only S_b. S_a and S_c run as in reception, so every strobe in calibration sees the pedestal, the injection and the kick-back of reception, with no differentiated signal.
 
-With these changes and the core's full venv load, the offset bench at tt without mismatch gave a raw trip point of -2.3 mV, a residual of +0.5 mV after trim and an LSB of 1.96 mV. A first run that read the trip point on the first strobe after the operating point gave -35 mV, because the floating plates had not yet reached their steady charge; the bench now reads the second strobe.
+With these changes and the core's full venv load, the first offset bench (one channel driven from its own pulse sources, since replaced) at tt without mismatch gave a raw trip point of -2.3 mV, a residual of +0.5 mV after trim and an LSB of 1.96 mV. A first run that read the trip point on the first strobe after the operating point gave -35 mV, because the floating plates had not yet reached their steady charge; the bench now reads the second strobe. These figures were superseded by the runs recorded in offset_residual_attempts.md.
