@@ -63,12 +63,15 @@ def analog_deck(root, header, netlist, window):
     start, stop = window
     benches = root / "benches"
     saves = " ".join(LOGIC_INPUTS)
+    # the drawn core comes extracted in the netlist; the schematic one only where it does not
+    drawn = re.search(r"(?im)^\.subckt\s+jiaskdiff_core\b", Path(netlist).read_text())
+    core = "" if drawn else f".include {root}/spice/core.spice"
     return f"""power bench, analog supplies of the whole circuit
 .include {header}
 .include {netlist}
 .model demod_cosim d_cosim simulation="{root}/build/cosim/demod_cosim.so" delay=8n
 .model demod_status d_cosim simulation="ivlng" sim_args=["{root}/build/cosim/demod_status"] delay=8n irreversible=2
-.include {root}/spice/core.spice
+{core}
 .include {root}/spice/jiaskdiff.spice
 .include {benches}/logic_cosim.spice
 .include {benches}/prbs_bits.inc

@@ -1,6 +1,6 @@
 # sizes that may change
-set INW 4.0         ;# comparator input pair XMinp/XMinn, W (um)
-set INL 1.0         ;# and L
+set INW 3.0         ;# comparator input pair XMinp/XMinn, W (um)
+set INL 0.5         ;# and L
 set INMODEL nfet_01v8_lvt
 set CU 7.0          ;# side of a unit MIM of the sampling capacitors (um); each Cs is two units (207 fF)
 set CIN4 2.75       ;# side of the fourth differentiator's stand-in loads
@@ -275,7 +275,7 @@ proc comp_rows {} {
         [list Mrn1 nfet_01v8 0.42 0.15 vss seta doutb] \
         [list Mrp2 pfet_01v8 1.26 0.15 doutb dout sqb] \
         [list Mrp1 pfet_01v8 1.26 0.15 sqb seta vdd] \
-        [list Mptail pfet_01v8 0.5 0.15 vdd lat tail] \
+        [list Mtailpre nfet_01v8 0.5 0.15 vdd rst tail] \
         [list Mrstp pfet_01v8 0.84 0.15 vdd rst rstb] \
         [list Mrstn nfet_01v8 0.42 0.15 vss rst rstb]]
     set hw [dev_hw [lindex $eq 1] [lindex $eq 3]]
