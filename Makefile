@@ -82,7 +82,7 @@ clean:
 
 # offset bench: calibration logic and carrier controller in one Icarus model
 .PHONY: offset_bench
-all: offset_bench
+all: offset_bench layout
 offset_bench: build/cosim/offset_bench
 
 build/cosim/offset_bench: benches/offset_bench.sv rtl/demod_logic.sv
@@ -111,3 +111,27 @@ layout-png: doc/jiaskdiff_core.png
 
 doc/jiaskdiff_core.png: build/layout/jiaskdiff_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+.PHONY: crossings crossings-blocks crossings-prbs
+CROSSINGS_CONFIG := crossings/jiaskdiff.toml
+CROSSINGS_CORNERS ?= ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSINGS_BENCHES ?= envelope phase_gen offset
+CROSSINGS_JOBS ?= 1
+
+crossings: crossings-blocks crossings-prbs
+
+# the log of each run sits beside its folder, since signoff empties the folder first
+crossings-blocks: netlists layout
+	@mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS_CORNERS); do for bench in $(CROSSINGS_BENCHES); do \
+	  signoff sim -j $(CROSSINGS_JOBS) $(CROSSINGS_CONFIG) $$bench --corner $$corner \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  cat build/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
+
+crossings-prbs: all layout
+	@mkdir -p build/crossings
+	signoff sim -j $(CROSSINGS_JOBS) $(CROSSINGS_CONFIG) prbs --corner tt --at amp=3.3 --at index=0.1 \
+	  --out build/crossings/prbs.tt > build/crossings/prbs.tt.log 2>&1; status=$$?; \
+	  cat build/crossings/prbs.tt.log; exit $$status

@@ -1,4 +1,7 @@
-module demod_logic (
+module demod_logic #(
+  parameter int WaitGroups   = 2,
+  parameter int GroupsPerBit = 3
+) (
   input  logic       slot_clk,
   input  logic       rst_n,
   input  logic       slot0,
@@ -18,9 +21,6 @@ module demod_logic (
   output logic [4:0] trim_pos3,
   output logic [4:0] trim_neg3
 );
-
-  localparam int WaitGroups = 2;
-  localparam int GroupsPerBit = 3;
 
   typedef enum logic [1:0] {Wait, Search, Release, Receive} state_t;
 
