@@ -93,9 +93,10 @@ cw_venv_f venv_f vss 15f
 .control
 set num_threads=1
 option klu
+* the core is extracted, so its inner plate nets carry flattened names (xdiff1_x)
 save vdd venv vdd_hv i(vvhv) venv_f vref_f fa1 fa2 fa3 fa4 fa1_b fa2_b fa3_b fa4_b fb1 fb2 fb3 fb4 fb1_b fb2_b fb3_b fb4_b
 + fc1 fc2 fc3 fc4 fc1_b fc2_b fc3_b fc4_b
-+ xforce.xdiff1.x xforce.xdiff2.x xforce.xdiff3.x xforce.xdiff4.x
++ xforce.xdiff1_x xforce.xdiff2_x xforce.xdiff3_x xforce.xdiff4_x
 + xforce.vdiff1 xforce.vdiff2 xforce.vdiff3 xforce.vdiff4 xforce.vdum1 xforce.vdum2 xforce.vdum3 xforce.vdum4
 run
 
@@ -160,7 +161,7 @@ foreach window 10.5 19.5
         meas tran vz find v(vref_f) at=$&t_at
         let sc_err = max(sc_err, max(abs(vx - vz), abs(vy - vz)))
       else
-        meas tran vx find v(xforce.xdiff{$ch}.x) at=$&t_at
+        meas tran vx find v(xforce.xdiff{$ch}_x) at=$&t_at
         meas tran vz find v(venv_f) at=$&t_at
         if which = 1
           let sa_err = max(sa_err, abs(vx - vz))

@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - fatal
      - Gain 0.16 to 0.18, with the divider foot returned at about half weight to a stack of two replica diodes mirrored from ibias, in isolated p-wells.
      - follower_low and follower_high at every corner, and the crossings run
-     - envelope bench: yes; crossings run: no
+     - envelope bench: yes; crossings run: yes (doc/crossings.md)
    * - R2
      - One threshold at half of a 55% least voltage sits 4.1 sigma from noise, and an equal R-C-R-C ladder of 25 ns keeps only 48% of the step for alternating bits.
      - fatal
@@ -120,13 +120,13 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - The fourth differentiator has its own phases. Channel 2 and the fourth differentiator switch on late clocks, about 3.5 ns after channels 1 and 3, from two matched RC taps on ck and ckn. S_b closes 9 to 11 ns into its slot like S_a, so no closing falls on an opening at the slot edge.
      - phase_gen bench (venv_edge_spacing at every corner); offset bench (state_diff_mv, calibration against reception)
-     - yes
+     - phase_gen: yes; offset bench: run by hand, state difference still 4 to 6 LSB
    * - T2
      - With a 12 mV raw sigma, a 2.65 mV LSB and the calibration centre at +5.7 LSB at ff_hot, 2% of channels reached the end of the 5-bit search, and thr = 12 asked for 48.8 mV of step at ff_hot.
      - serious
-     - T1 removed first, then the comparator input pair grown from 2/0.5 to 4/1, which took the comparator's own offset sigma from 6.6 to 3.7 mV in a 16-sample run of the comparator alone.
+     - T1 removed first, then the comparator input pair grown from 2/0.5 to 3/0.5 with the tail precharged a threshold below vdd, which took the comparator's own offset sigma from 6.6 to 5.5 mV in a 16-sample run of the comparator alone. A 4/1 pair (3.7 mV) was tried first and left the comparator unresolved until S_c closed at ss_cold.
      - offset_raw, offset_residual, the offset bench's code_margin
-     - yes
+     - by hand only, not in CI
    * - T3
      - The offset bench's own buffers loaded S_b with four switches and S_a with one, a false state difference of 1.5 to 2.8 mV.
      - serious
@@ -186,4 +186,4 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - One transient trims and measures all three channels, with the search and the trip points together.
      - CPU time of each bench in the README; CI wall time
-     - yes
+     - the bench exists but costs 20 CPU-minutes a sample, so it is not in CI

@@ -69,10 +69,12 @@ The prbs pattern is written by `benches/make_prbs.py`, together with the bench's
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: env_det, sc_diff, latch_comp, phase_gen and its gates |
-| spice/ | core (three channels and the vref capacitor) and the top, jiaskdiff |
+| spice/ | jiaskdiff_core (three channels, the balancing differentiator and the vref capacitor) and the top, jiaskdiff |
+| layout/ | the Magic script of jiaskdiff_core (`make layout`, `make layout-png` for doc/jiaskdiff_core.png) |
 | rtl/ | demod_logic and its d_cosim wrapper |
-| benches/ | ngspice decks and command benches: prbs, envelope, offset, power, reset; the d_cosim view of the logic (logic_cosim.spice) |
+| benches/ | ngspice decks and command benches: prbs, phase_gen, envelope, offset, power, reset, flow; the d_cosim view of the logic (logic_cosim.spice); offset.toml for the offset bench by hand |
+| crossings/ | configuration of the crossing corners, run by `make crossings` outside CI |
 | tools/ | bit-error counter, prbs figures, the strict reader of wrdata and timing files, netlist conversion for the power bench |
 | tests/ | tests of the measurement code, their cases, planted faults |
-| signoff/ | configuration, the locked limits' copy, pending list |
-| doc/ | design review, design notes |
+| signoff/ | configurations of the demodulator (models) and of the drawn core (analog), the locked limits' copies, pending list |
+| doc/ | design review, crossings, design notes, layout plot |
