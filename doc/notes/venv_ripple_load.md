@@ -4,4 +4,4 @@ The envelope bench showed channel 1's comparator input 26 to 60 mV from vref on 
 
 A fourth sc_diff without comparator now sits in the core. It samples in slot 3 and differentiates in slot 2, switched by the phases of channels 1 and 3, so every slot carries one sampling and one differentiating Cs. A follower of about 40 uA or a fixed 0.5 pF on venv were the other choices; the first breaks the power budget and the second adds a 16 ns pole to the step.
 
-With the fourth differentiator, the envelope bench at tt and 2.0 V gave a largest idle input of 4.7 mV on the three channels and 51 mV of ripple, against 29.6 mV and 83 mV before.
+With the fourth differentiator, the envelope bench of that time (stand-in sc_diff cells and switch drivers, since replaced by the real phase_gen and core) at tt and 2.0 V gave a largest idle input of 4.7 mV on the three channels and 51 mV of ripple, against 29.6 mV and 83 mV before.
