@@ -36,7 +36,7 @@ The three channels, their trim devices, the balancing differentiator and the vre
 | logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns | | | 0, 0, 0 | flow |
 | logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 | | | 0, 0 | reset |
 
-The offset rows come from `signoff sim benches/offset.toml offset --corner CORNER --samples 0` runs of 2026-12-23 made while the comparator was being resized (see doc/notes/offset_residual_attempts.md). That bench trims and measures all three channels in one transient on phase_gen, env_det and the core, but costs 1,200 to 1,430 s of CPU a sample at the tolerance (reltol 1e-4) that keeps its decisions monotonic, so CI does not run it and the offset rows stand open in signoff/pending. Its trip points are bracketed only to 1 to 16 mV. The crossings run (doc/crossings.md) met every follower and prbs row and missed the project's own edge-spacing row at ff_hot_low. Switch settling at the slot end with the real comparators is 0.34 (S_a), 0.02 (S_b) and 0.62 mV (S_c) at tt and at most 0.36 mV at ff_hot, but 3.2 mV (S_a) and 16.6 mV (S_c) at ss_cold, over the 1 mV budget, as signoff/pending records.
+The offset rows come from `signoff sim ... offset --corner CORNER --samples 0` runs of 2026-12-23, made while the bench was still listed in signoff/jiaskdiff.toml (it now runs through benches/offset.toml) and while the comparator was being resized (see doc/notes/offset_residual_attempts.md). That bench trims and measures all three channels in one transient on phase_gen, env_det and the core, but costs 1,200 to 1,430 s of CPU a sample at the tolerance (reltol 1e-4) that keeps its decisions monotonic, so CI does not run it and the offset rows stand open in signoff/pending. Its trip points are bracketed only to 1 to 16 mV. The crossings run (doc/crossings.md) met every follower and prbs row and missed the project's own edge-spacing row at ff_hot_low. Switch settling at the slot end with the real comparators is 0.34 (S_a), 0.02 (S_b) and 0.62 mV (S_c) at tt and at most 0.36 mV at ff_hot, but 3.2 mV (S_a) and 16.6 mV (S_c) at ss_cold, over the 1 mV budget, as signoff/pending records.
 
 CPU time on one core, from the runs above: prbs about 13 minutes a point, power about 27 minutes for its two decks, envelope about 70 to 110 s a point, phase_gen about 60 s a corner, flow about 3 minutes, reset under 1 s, and the offset bench 20 to 24 minutes a sample. The clean-clone `.ci/run` of 2026-12-23 took 1,832 s of wall time on 8 cores, just over the 30-minute aim, with the power bench's two decks as its longest path.
 
