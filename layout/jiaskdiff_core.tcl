@@ -19,26 +19,31 @@ proc rect {layer x1 y1 x2 y2} {
     box values [I $x1] [I $y1] [I $x2] [I $y2]
     paint $layer
 }
+# a rectangle of half width hx and half height hy centred on (x, y)
+proc centred {layer x y hx hy} {
+    rect $layer [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
+}
+
 # vias, centred on (x, y)
 proc via1 {x y} {
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.2}] [expr {$x+0.13}] [expr {$y+0.2}]
-    rect metal2 [expr {$x-0.2}] [expr {$y-0.15}] [expr {$x+0.2}] [expr {$y+0.15}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    centred metal1 $x $y 0.13 0.2
+    centred metal2 $x $y 0.2 0.15
+    centred via1 $x $y 0.13 0.13
 }
 proc via2 {x y} {
-    rect metal2 [expr {$x-0.2}] [expr {$y-0.15}] [expr {$x+0.2}] [expr {$y+0.15}]
-    rect metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    centred metal2 $x $y 0.2 0.15
+    centred metal3 $x $y 0.2 0.2
+    centred via2 $x $y 0.14 0.14
 }
 proc via3 {x y} {
-    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect metal4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    centred metal3 $x $y 0.25 0.25
+    centred metal4 $x $y 0.2 0.2
+    centred via3 $x $y 0.16 0.16
 }
 proc via4 {x y} {
-    rect metal4 [expr {$x-0.7}] [expr {$y-0.7}] [expr {$x+0.7}] [expr {$y+0.7}]
-    rect metal5 [expr {$x-0.9}] [expr {$y-0.9}] [expr {$x+0.9}] [expr {$y+0.9}]
-    rect via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+    centred metal4 $x $y 0.7 0.7
+    centred metal5 $x $y 0.9 0.9
+    centred via4 $x $y 0.59 0.59
 }
 
 # metal3 columns are kept in a list and checked against each other
