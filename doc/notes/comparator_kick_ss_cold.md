@@ -1,6 +1,6 @@
 # Comparator too slow at ss_cold after the input pair grew
 
-To lower the raw offset, the comparator's input pair was first grown from 2/0.5 to 4/1. In a 16-sample mismatch run of the comparator alone, driven from ideal sources at tt, its offset sigma fell from 6.6 to 3.7 mV. The prbs bench then gave 15 bit errors at ss_cold.
+To lower the raw offset, the comparator's input pair was first grown from 2/0.5 to 4/1. In a 16-sample mismatch run of the comparator alone, driven from ideal sources at tt, its offset sigma fell from 6.6 to 3.7 mV. The prbs bench then gave 15 bit errors at ss_cold, and 12 at ff_hot, where channel 2 never fired in reception. The ff_hot failure was not analysed; it was gone in the runs after the change below, so its cause is not established.
 
 In the whole circuit the comparator inputs float on Cs. When the strobe pulls the tail from vdd to ground, the input pair's gate capacitance kicks both inputs down, from about 0.87 V to 0.55 V with the 4/1 pair at ss_cold, where the lvt threshold is close to that level. The integrating nodes then fell by only 0.5 V in 10 ns, and the comparator did not resolve until S_c closed 11 ns after the strobe and pulled the inputs back towards vref. Every decision, in calibration and in reception, was therefore taken with S_c closed. A run of phase_gen, env_det and the core at ss_cold (trims at zero, channel 1 probed) gave these resolution times after the strobe:
 
