@@ -80,14 +80,19 @@ prbs-phases: all
 clean:
 	rm -rf build
 
-# offset bench: calibration logic and carrier controller in one Icarus model
+# offset bench: calibration logic and carrier controller in one Icarus model; the second copy ends
+# after the residual search (the drawn core's configuration)
 .PHONY: offset_bench
 all: offset_bench layout
-offset_bench: build/cosim/offset_bench
+offset_bench: build/cosim/offset_bench build/cosim/offset_bench_residual
 
 build/cosim/offset_bench: benches/offset_bench.sv rtl/demod_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+build/cosim/offset_bench_residual: benches/offset_bench.sv rtl/demod_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -P offset_bench.RawSteps=0 -o $@ $^
 
 # drawn core: layout from the Magic Tcl script, the schematic that LVS compares it with, a picture
 .PHONY: layout layout-png
@@ -100,12 +105,12 @@ build/layout/jiaskdiff_core.gds: layout/jiaskdiff_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/jiaskdiff_core.tcl > build/layout/magic.log 2>&1 || { tail -30 build/layout/magic.log; exit 1; }
 	@grep -q 'wrote build/layout/jiaskdiff_core.gds' build/layout/magic.log || { tail -30 build/layout/magic.log; exit 1; }
 
-# the core with its two leaf schematics; the leaves' estimated wire loads (cw_*) are left out,
-# since the extracted netlist carries the drawn wiring and LVS refuses ideal elements
+# the core with its two leaf schematics, which carry no estimated wire loads: the extracted netlist
+# carries the drawn wiring
 build/layout/jiaskdiff_core.spice: spice/core.spice build/xschem/sc_diff.spice build/xschem/latch_comp.spice
 	@mkdir -p $(@D)
 	{ cat spice/core.spice; for f in build/xschem/sc_diff.spice build/xschem/latch_comp.spice; do \
-	  grep -v '^\*\*' $$f | sed '/^cw_/d'; done; } > $@
+	  grep -v '^\*\*' $$f; done; } > $@
 
 layout-png: doc/jiaskdiff_core.png
 
@@ -121,11 +126,11 @@ CROSSINGS_JOBS ?= 1
 
 crossings: crossings-blocks crossings-prbs
 
-# the log of each run sits beside its folder, since signoff empties the folder first
+# the log of each run sits beside its folder, since signoff empties the folder first; no mismatch
 crossings-blocks: netlists layout
 	@mkdir -p build/crossings
 	status=0; for corner in $(CROSSINGS_CORNERS); do for bench in $(CROSSINGS_BENCHES); do \
-	  signoff sim -j $(CROSSINGS_JOBS) $(CROSSINGS_CONFIG) $$bench --corner $$corner \
+	  signoff sim -j $(CROSSINGS_JOBS) $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	  cat build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status

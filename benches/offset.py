@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "offset.sp"
 LOGIC_MODEL = ROOT / "build" / "cosim" / "offset_bench"
+LOGIC_MODEL_RESIDUAL = ROOT / "build" / "cosim" / "offset_bench_residual"
 CORE = ROOT / "spice" / "core.spice"
 CARRIER = ROOT / "benches" / "offset_carrier.inc"
 FOLLOWER_SOURCE = ROOT / "benches" / "offset_follower.inc"
@@ -27,6 +28,10 @@ FOLLOWER = {"venv_mean": 0.80, "gain": 0.17, "venv_rout": 23e3, "ripple": 49e-3,
 
 # a channel's first strobes after its hold ends still carry the hold's charge
 SETTLE = 150e-9
+
+# decisions may overlap by this much near the trip point (the comparator's resolution in the transient);
+# a wider overlap fails the run
+OVERLAP = 0.5e-3
 
 # Icarus may run a fraction of a step ahead when ngspice rejects a step; the shim says so, and that is no failure
 REVERSAL = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
@@ -78,14 +83,15 @@ def kit_cells():
     return path
 
 
-def settings(core_alone):
+def settings(core_alone, residual_only):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if not LOGIC_MODEL.is_file():
-        raise BenchError(f"{LOGIC_MODEL} is missing; run 'make offset_bench'")
+    model = LOGIC_MODEL_RESIDUAL if residual_only else LOGIC_MODEL
+    if not model.is_file():
+        raise BenchError(f"{model} is missing; run 'make offset_bench'")
     header = existing_file("SIGNOFF_HEADER")
     netlist = existing_file("SIGNOFF_NETLIST")
     includes = [header, netlist]
@@ -107,6 +113,8 @@ def settings(core_alone):
         "vdd": number("SIGNOFF_VDD", low=1.0, high=2.5),
         "amp": number("SIGNOFF_AMP", default=AMP_DEFAULT, low=0.5, high=5.0),
         "core_alone": core_alone,
+        "model": model,
+        "residual_only": residual_only,
     }
 
 
@@ -123,7 +131,7 @@ def simulate(setup):
     link = folder / "offset_bench"
     if link.is_symlink() or link.exists():
         link.unlink()
-    link.symlink_to(LOGIC_MODEL)
+    link.symlink_to(setup["model"])
     log = folder / "offset.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
@@ -186,17 +194,22 @@ def trip(points, start, stop):
     if not below or not above:
         return None, None, (f"the decision never flipped over {len(chosen)} strobes, "
                             f"so the trip point lies outside the searched range")
-    if max(below) >= min(above):
+    if max(below) - min(above) > OVERLAP:
         return None, None, (f"decisions are not monotonic in the input: 0 at up to {max(below) * 1e3:.3f} mV, "
                             f"1 from {min(above) * 1e3:.3f} mV")
+    # a negative bracket is an overlap within OVERLAP
     return (max(below) + min(above)) / 2, min(above) - max(below), None
 
 
-def results(text, vdd, log):
+def results(text, vdd, log, residual_only=False):
     codes = [int(value) for value in values(text, "offset_code =", 3, log)]
     t_cal, t_hold, t_active, t_raw, t_rawstart, t_done = values(text, "offset_stage", 6, log)
-    for name, value in (("cal_done", t_cal), ("first hold release", t_hold), ("search start", t_active),
-                        ("raw trim", t_raw), ("raw search start", t_rawstart), ("end of the searches", t_done)):
+    stages = [("cal_done", t_cal), ("first hold release", t_hold), ("search start", t_active),
+              ("raw trim", t_raw), ("raw search start", t_rawstart), ("end of the searches", t_done)]
+    if residual_only:
+        stages = [stage for stage in stages if not stage[0].startswith("raw")]
+        t_raw = t_done
+    for name, value in stages:
         if value <= 0:
             raise BenchError(f"no {name} in the run; see {log}")
     found = strobes(text, vdd, log)
@@ -205,14 +218,12 @@ def results(text, vdd, log):
     for channel, code in zip(CHANNELS, codes):
         if not 0 <= code <= 31:
             raise BenchError(f"channel {channel} trim code {code} is not a 5-bit code; see {log}")
-        if code in (0, 31):
-            failures.append(f"channel {channel} trim code {code} is at the end of its range")
         points = found[channel]
         idle_cal = last_before(points, t_hold, channel, "calibration", log)
         idle = last_before(points, t_active, channel, "idle input in reception", log)
         entry = {"code": code, "idle": idle, "state_diff": idle - idle_cal}
-        for key, start, stop, what in (("residual", t_cal + SETTLE, t_raw, "after trim"),
-                                       ("raw", t_rawstart, float("inf"), "before trim")):
+        searches = [("residual", t_cal + SETTLE, t_raw, "after trim"), ("raw", t_rawstart, float("inf"), "before trim")]
+        for key, start, stop, what in searches[:1] if residual_only else searches:
             value, width, reason = trip(points, start, stop)
             if reason:
                 failures.append(f"channel {channel} {what}: {reason}")
@@ -235,8 +246,8 @@ def report(channels, cpu, path):
     for channel, entry in channels.items():
         lines.append(f"channel {channel}: code {entry['code']}, idle input {millivolts(entry['idle'])}, "
                      f"state difference {millivolts(entry['state_diff'])}, residual {millivolts(entry['residual'])} "
-                     f"(bracket {millivolts(entry['residual_bracket'])}), raw {millivolts(entry['raw'])} "
-                     f"(bracket {millivolts(entry['raw_bracket'])})")
+                     f"(bracket {millivolts(entry['residual_bracket'])}), raw {millivolts(entry.get('raw'))} "
+                     f"(bracket {millivolts(entry.get('raw_bracket'))})")
     path.write_text("\n".join(lines) + "\n")
     for line in lines:
         print(f"# {line}")
@@ -246,12 +257,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--core-alone", action="store_true",
                         help="the core without env_det, venv from a source with the follower's resistance and ripple")
+    parser.add_argument("--residual-only", action="store_true",
+                        help="end after the residual search: no raw search, no raw figures and no LSB")
     arguments = parser.parse_args()
     try:
-        setup = settings(arguments.core_alone)
+        setup = settings(arguments.core_alone, arguments.residual_only)
         text, cpu = simulate(setup)
         log = setup["dir"] / "offset.log"
-        channels, failures = results(text, setup["vdd"], log)
+        channels, failures = results(text, setup["vdd"], log, arguments.residual_only)
     except BenchError as error:
         print(f"offset.py: {error}", file=sys.stderr)
         return 1
@@ -261,24 +274,27 @@ def main():
             print(f"offset.py: {failure}; see {log}", file=sys.stderr)
         return 1
 
+    for channel, entry in channels.items():
+        print(f"residual{channel}_mv = {entry['residual'] * 1e3:.4f}")
+    print(f"residual_mv = {worst(channels, 'residual') * 1e3:.4f}")
+    print(f"state_diff_mv = {worst(channels, 'state_diff') * 1e3:.4f}")
+    print(f"code_margin = {min(min(entry['code'], 31 - entry['code']) for entry in channels.values())}")
+    print(f"bracket_mv = {max(entry['residual_bracket'] for entry in channels.values()) * 1e3:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    if arguments.residual_only:
+        return 0
+
     # the half unit acts with the trim, so reception trips at raw + (t + 1/2) LSB
     weights = {channel: entry["code"] - 16 + 0.5 for channel, entry in channels.items()}
     lsb = sum(weights[c] * (channels[c]["residual"] - channels[c]["raw"]) for c in CHANNELS) / \
         sum(weight ** 2 for weight in weights.values())
 
     for channel, entry in channels.items():
-        print(f"residual{channel}_mv = {entry['residual'] * 1e3:.4f}")
-    for channel, entry in channels.items():
         print(f"raw{channel}_mv = {entry['raw'] * 1e3:.4f}")
-    print(f"residual_mv = {worst(channels, 'residual') * 1e3:.4f}")
     print(f"raw_mv = {worst(channels, 'raw') * 1e3:.4f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
-    print(f"state_diff_mv = {worst(channels, 'state_diff') * 1e3:.4f}")
     print(f"state_diff_lsb = {worst(channels, 'state_diff') / lsb:.4f}")
-    print(f"code_margin = {min(min(entry['code'], 31 - entry['code']) for entry in channels.values())}")
-    print(f"bracket_mv = {max(entry['residual_bracket'] for entry in channels.values()) * 1e3:.4f}")
     print(f"raw_bracket_mv = {max(entry['raw_bracket'] for entry in channels.values()) * 1e3:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

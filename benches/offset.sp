@@ -113,9 +113,8 @@ cw_venv venv vss 15f
 .control
 set num_threads=1
 option klu
-* the switch edges and the floating plates need this tolerance: at 1e-3 the edges moved with the time
-* step and the decisions were not monotonic in the input
-option reltol=1e-4
+* default tolerance: with a ballast unit on each outer plate the strobe inputs at reltol 1e-3 and 1e-4
+* agree within 0.3 mV (doc/notes/offset_bench.md)
 * xspice bridges lower trtol to 1 by default; keep the usual 7
 set xtrtol=7
 save vdd lat1 lat2 lat3 dec1 dec2 dec3 hold1 cal_done active raw done
@@ -140,8 +139,12 @@ let t_done = -1
 meas tran t_cal when v(cal_done)=$vmid rise=1
 meas tran t_hold when v(hold1)=$vmid fall=1
 meas tran t_active when v(active)=$vmid rise=1
-meas tran t_raw when v(raw)=$vmid rise=1
-meas tran t_rawstart when v(active)=$vmid rise=2
+* a residual-only run has no raw stage
+let raw_seen = vecmax(v(raw))
+if raw_seen > v(vdd)[0] / 2
+  meas tran t_raw when v(raw)=$vmid rise=1
+  meas tran t_rawstart when v(active)=$vmid rise=2
+end
 meas tran t_done when v(done)=$vlow rise=1
 echo "offset_stage $&t_cal $&t_hold $&t_active $&t_raw $&t_rawstart $&t_done"
 

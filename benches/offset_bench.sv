@@ -5,8 +5,8 @@ module offset_bench #(
   parameter int WaitGroups   = 1,
   parameter int GroupsPerBit = 1,
   parameter int IdleFrames   = 1,
-  parameter int TrimRange    = 96,
-  parameter int TrimSteps    = 7,
+  parameter int TrimRange    = 64,
+  parameter int TrimSteps    = 6,
   parameter int RawRange     = 256,
   parameter int RawSteps     = 6
 ) (
@@ -154,8 +154,12 @@ module offset_bench #(
         end
       Trimmed:
         if (round_slot == 4'd15 && finished(TrimSteps)) begin
-          stage <= Settle;
-          raw <= 1'b1;
+          // RawSteps = 0 ends the run after the residual search
+          if (RawSteps == 0) stage <= Done;
+          else begin
+            stage <= Settle;
+            raw <= 1'b1;
+          end
         end
       Settle:
         if (now == 2'd3) begin

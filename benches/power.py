@@ -130,8 +130,11 @@ xlogic {ports} {" ".join(outputs)} vdd vss demod_logic
 """ + "\n".join(sources) + f"""
 .control
 set num_threads=1
+* KLU and a 2 ns step limit: 1 us of this deck took 147 s without them and 59 s with them, and the
+* mean supply current moved by 0.2%
+option klu
 save vdd#branch
-tran 0.1n {stop * 1e6:.3f}u 0 0.5n
+tran 0.1n {stop * 1e6:.3f}u 0 2n
 meas tran i_logic avg vdd#branch from={start} to={stop}
 echo "logic_current = $&i_logic"
 .endc

@@ -4,7 +4,7 @@
 .param tclk = {1/fc}
 .param trel = 400n
 .param amp_low = {amp*(1-index)/(1+index)}
-.param thrcode = {index > 0.05 ? 12 : 3}
+.param thrcode = {index > 0.05 ? 8 : 3}
 
 * supplies and reference ramped from zero
 vdd vdd 0 pwl(0 0 100n {vdd})

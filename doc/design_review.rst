@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - The ratio of trim LSB to envelope step is held within 15% over corners and crossings.
      - offset bench prints lsb_mv; the model prints LSB over step; crossings run
-     - lsb_mv: yes; model and crossings: no
+     - lsb_mv: yes, and it is not met: with the plate ballast the LSB is 1.18, 1.61 and 2.32 mV at ss_cold, tt and ff_hot against a venv step of 63 to 67 mV, a spread of 2 to 1, so code 12 lost bits at ff_hot and the bench now applies code 8 (doc/notes/threshold_code.md); offset crossings: yes (doc/crossings.md); model: no
    * - R4
      - With S_c closed during calibration, vref absorbs kick-back and pedestal that are not there in reception, and S_c opening and the strobe on opposite edges add skew offset.
      - serious
@@ -118,15 +118,15 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - T1
      - Switch edges on venv (23 kohm) coincided with a channel's S_a or S_b opening: channel 1's S_b net also drove the fourth differentiator's S_a and S_c, and channel 1's S_a and channel 2's S_b shared an edge. Calibration, with every S_b held open, saw none of these kicks, which left a systematic residual of -8.1 mV at tt and -17.0 mV at ff_hot.
      - serious
-     - The fourth differentiator has its own phases. Channel 2 and the fourth differentiator switch on late clocks, about 3.5 ns after channels 1 and 3, from two matched RC taps on ck and ckn. S_b closes 9 to 11 ns into its slot like S_a, so no closing falls on an opening at the slot edge.
-     - phase_gen bench (venv_edge_spacing at every corner); offset bench (state_diff_mv, calibration against reception)
-     - phase_gen: yes; offset bench: run by hand, state difference still 4 to 6 LSB
+     - The fourth differentiator has its own phases. Channel 2 and the fourth differentiator switch on late clocks, about 3.3 ns after channels 1 and 3, from two matched RC taps on ck and ckn. S_b closes 9 to 11 ns into its slot like S_a, so no closing falls on an opening at the slot edge. Each outer plate (x and xd) has a 103 fF MIM unit to vss, so that the charge that S_b leaves on x lands on about 130 fF instead of 25 fF (doc/notes/plate_ballast.md).
+     - phase_gen bench (venv_edge_spacing at every corner and at the crossings); offset bench (state_diff_mv, calibration against reception)
+     - phase_gen: yes; offset bench: run by hand, state difference 3.5, 4.6 and 4.1 mV (1 to 4 LSB) at tt, ss_cold and ff_hot
    * - T2
      - With a 12 mV raw sigma, a 2.65 mV LSB and the calibration centre at +5.7 LSB at ff_hot, 2% of channels reached the end of the 5-bit search, and thr = 12 asked for 48.8 mV of step at ff_hot.
      - serious
      - T1 removed first, then the comparator input pair grown from 2/0.5 to 3/0.5 with the tail precharged a threshold below vdd, which took the comparator's own offset sigma from 6.6 to 5.5 mV in a 16-sample run of the comparator alone. A 4/1 pair (3.7 mV) was tried first and left the comparator unresolved until S_c closed at ss_cold.
      - offset_raw, offset_residual, the offset bench's code_margin
-     - by hand only, not in CI
+     - by hand only, not in CI: without mismatch raw offsets of 6 to 13 mV and codes 6 to 13 (code margin 6 or more) at the three corners; over 5 mismatch samples at tt one code came within 1 of the end of its range (raw offset 3-sigma figure 29 mV), so T2 is not closed
    * - T3
      - The offset bench's own buffers loaded S_b with four switches and S_a with one, a false state difference of 1.5 to 2.8 mV.
      - serious
@@ -184,6 +184,6 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - T12
      - An offset bench that runs env_det, phase_gen and the core through a whole calibration costs 4 to 6 CPU-minutes a sample, more than CI can give 90 samples.
      - serious
-     - One transient trims and measures all three channels, with the search and the trip points together.
+     - One transient trims and measures all three channels, with the search and the trip points together. With the plate ballast it runs at ngspice's default tolerance, and the drawn core's configuration runs a residual-only copy on the core alone.
      - CPU time of each bench in the README; CI wall time
-     - the bench exists but costs 20 CPU-minutes a sample, so it is not in CI
+     - the bench exists; on the whole demodulator it costs 11 to 14 CPU-minutes a sample, so its 90 samples are not in CI; the core's 10 samples are

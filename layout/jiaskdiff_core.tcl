@@ -578,6 +578,26 @@ rect metal3 [expr {[ax 0] + $M3_L}] [expr {[ay 5] - $M3_H}] [expr {[ax 5] + $M3_
 set YVS [ay 0]
 for {set c 0} {$c < 6} {incr c} { via2 [expr {[ax $c] + ($CM_R + $M4S_L) / 2.0}] $YVS }
 
+# plate ballast: one unit from each outer plate (xk, xdk) to vss, two rows of four left of the array,
+# xk beside xdk; bottom plates one metal3 piece joined to the left dummy column
+set BALLAST {
+    -4 0 x1  -3 0 xd1  -2 0 x2  -1 0 xd2
+    -4 1 x3  -3 1 xd3  -2 1 x4  -1 1 xd4
+}
+foreach {c r net} $BALLAST {
+    set X [ax $c]; set Y [ay $r]
+    box values [I $X] [I $Y] [I $X] [I $Y]
+    getcell $capunit child 0 0
+    identify cg_[expr {$c + 4}]_$r
+    # top plate: metal4 stub to the left, then down to the differentiator row, track r nearest the unit
+    set tx4 [expr {$X + $M4_L - 0.65 - $r * 1.6}]
+    rect metal4 [expr {$tx4 - 0.15}] [expr {$Y - 0.5}] [expr {$X + $M4_L + 0.1}] [expr {$Y + 0.5}]
+    set ty [tap scd U $net $tx4]
+    via3 $tx4 $ty
+    rect metal4 [expr {$tx4 - 0.15}] $ty [expr {$tx4 + 0.15}] [expr {$Y + 0.5}]
+}
+rect metal3 [expr {[ax -4] + $M3_L}] [expr {[ay 0] - $M3_H}] [expr {[ax 0] + $M3_R}] [expr {[ay 1] + $M3_H}]
+
 # the fourth differentiator's loads (vdiff4, vdum4 to vss)
 set cinunit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $CIN4 l $CIN4]
 load $TOP

@@ -632,11 +632,11 @@ C {lab_pin.sym} -80 6670 0 0 {name=l576 lab=ck}
 C {lab_pin.sym} -80 6690 0 0 {name=l577 lab=vdd}
 C {lab_pin.sym} -80 6710 0 0 {name=l578 lab=vss}
 C {lab_pin.sym} 80 6670 0 1 {name=l579 lab=late_tap_in}
-C {sky130_fd_pr/res_high_po.sym} 260 6730 0 0 {name=Rlate W=0.35 L=125 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 260 6730 0 0 {name=Rlate W=0.35 L=118 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 6700 0 0 {name=l580 lab=late_tap_in}
 C {lab_pin.sym} 260 6760 0 0 {name=l581 lab=late_tap_rc}
 C {lab_pin.sym} 240 6730 0 0 {name=l582 lab=vss}
-T {RC of about 3.5 ns, poly and MIM like the other taps} 290 6770 0 0 0.15 0.15 {}
+T {RC of about 3.3 ns, poly and MIM like the other taps; L = 118 leaves 3.1 ns on both sides at ff_hot and ff_hot_low} 290 6770 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 6730 0 0 {name=Clate model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 6700 0 0 {name=l583 lab=late_tap_rc}
 C {lab_pin.sym} 460 6760 0 0 {name=l584 lab=vss}
@@ -820,7 +820,7 @@ C {lab_pin.sym} -80 8830 0 0 {name=l723 lab=ckn}
 C {lab_pin.sym} -80 8850 0 0 {name=l724 lab=vdd}
 C {lab_pin.sym} -80 8870 0 0 {name=l725 lab=vss}
 C {lab_pin.sym} 80 8830 0 1 {name=l726 lab=late_n_tap_in}
-C {sky130_fd_pr/res_high_po.sym} 260 8890 0 0 {name=Rlateb W=0.35 L=125 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 260 8890 0 0 {name=Rlateb W=0.35 L=118 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 8860 0 0 {name=l727 lab=late_n_tap_in}
 C {lab_pin.sym} 260 8920 0 0 {name=l728 lab=late_n_tap_rc}
 C {lab_pin.sym} 240 8890 0 0 {name=l729 lab=vss}

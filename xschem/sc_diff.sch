@@ -79,16 +79,6 @@ C {lab_pin.sym} 1520 -290 0 1 {name=l33 lab=vref}
 C {lab_pin.sym} 1480 -260 0 0 {name=l34 lab=sc_b}
 C {lab_pin.sym} 1520 -230 0 1 {name=l35 lab=vdum}
 C {lab_pin.sym} 1520 -260 0 1 {name=l36 lab=vdd}
-T {wire loads} 1800 -520 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -400 0 0 {name=cw_x m=1 value=2f}
-C {lab_pin.sym} 1800 -430 0 1 {name=l37 lab=x}
-C {lab_pin.sym} 1800 -370 0 1 {name=l38 lab=vss}
-C {capa.sym} 1900 -400 0 0 {name=cw_vdiff m=1 value=2f}
-C {lab_pin.sym} 1900 -430 0 1 {name=l39 lab=vdiff}
-C {lab_pin.sym} 1900 -370 0 1 {name=l40 lab=vss}
-C {capa.sym} 2000 -400 0 0 {name=cw_vdum m=1 value=2f}
-C {lab_pin.sym} 2000 -430 0 1 {name=l41 lab=vdum}
-C {lab_pin.sym} 2000 -370 0 1 {name=l42 lab=vss}
 T {off copies of S_a and S_b: x parasitics on xd} 1200 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l43 lab=venv}
@@ -110,6 +100,11 @@ C {lab_pin.sym} 1520 110 0 1 {name=l55 lab=xd}
 C {lab_pin.sym} 1480 140 0 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 1520 170 0 1 {name=l57 lab=venv}
 C {lab_pin.sym} 1520 140 0 1 {name=l58 lab=vdd}
-C {capa.sym} 2100 -400 0 0 {name=cw_xd m=1 value=2f}
-C {lab_pin.sym} 2100 -430 0 1 {name=l59 lab=xd}
-C {lab_pin.sym} 2100 -370 0 1 {name=l60 lab=vss}
+T {plate ballast} 1800 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -430 0 1 {name=l37 lab=x}
+C {lab_pin.sym} 1800 -370 0 1 {name=l38 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -400 0 0 {name=C4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -430 0 1 {name=l39 lab=xd}
+C {lab_pin.sym} 2000 -370 0 1 {name=l40 lab=vss}
+T {one unit each, 103 fF, on x and xd alike: S_b's charge and the strobe kick land on 130 fF, not 25 fF, and xd stops following venv} 1830 -480 0 0 0.2 0.2 {}

@@ -15,30 +15,50 @@ jiaskdiff is a self-calibrating ASK demodulator for the 13.56 MHz interface of a
 
 ## Results
 
-The three channels, their trim devices, the balancing differentiator and the vref capacitor are drawn (layout/jiaskdiff_core.tcl) and pass DRC (KLayout and Magic), LVS and extraction in signoff/core.toml. Every bench of the demodulator simulates that core as extracted (capacitance only), with env_det and phase_gen as schematics (xschem leaves with junction areas and estimated wire loads). The corners are tt (1.8 V, vdd_hv 3.3 V, 27 C), ss_cold (ss, 1.62 V, 3.0 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 3.6 V, 125 C, low R and C). The figures come from the clean-clone `.ci/run` of 2026-12-23 (signoff run of signoff/jiaskdiff.toml) unless the row names another run. The limit column gives the specification's limit, or says that the row is the project's own.
+The three channels, their trim devices, the balancing differentiator and the vref capacitor are drawn (layout/jiaskdiff_core.tcl) and pass DRC (KLayout and Magic), LVS and extraction in signoff/core.toml. Every bench of the demodulator simulates that core as extracted (capacitance only), with env_det and phase_gen as schematics (xschem leaves with junction areas and estimated wire loads). The corners are tt (1.8 V, vdd_hv 3.3 V, 27 C), ss_cold (ss, 1.62 V, 3.0 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 3.6 V, 125 C, low R and C). The figures come from `signoff sim` runs of 2026-12-23 of the named bench of signoff/jiaskdiff.toml (or, for offset, benches/offset.toml and signoff/core.toml) on the design as committed, unless the row says otherwise. The limit column gives the specification's limit, or says that the row is the project's own.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| bit errors, PRBS5 and runs of 1, 2, 4, 8 bits at every slot offset, 10% index, 2.0 V | 0 | 0 | 0 | 0 | prbs |
-| bit errors, same at 2.56% index (stretch) | 8 | | | 0 | prbs |
-| data toggles caused by channels 1, 2, 3 | 14, 4, 5 | 14, 6, 3 | 16, 4, 3 | at least 1 each (own) | prbs |
-| calibration done after reset release, cycles | 37.9 | 38.0 | 37.9 | 48 | prbs |
-| least differentiated input above the channel's idle input, 10% index | 32.1 mV | 24.2 mV | 33.9 mV | none | prbs |
-| total power while receiving: analog 161.0 uW, logic in kit cells 21.6 uW | 182.6 uW | | | 300 uW | power |
-| follower output, 2.0 and 3.3 V carrier | 0.718 to 1.039 V | 0.655 to 0.979 V | 0.805 to 1.136 V | 0.3 to 1.4 V | envelope |
-| least spacing of a venv switch opening from any other switch edge | 4.12 ns | 6.03 ns | 3.27 ns | 3 ns (own) | phase_gen |
-| worst S_a to S_b interval against three slots | 153 ps | 186 ps | 104 ps | 300 ps (own) | phase_gen |
-| strobe after S_b opens | 2.00 to 2.21 ns | 3.10 to 3.82 ns | 1.55 to 1.58 ns | 1 to 5 ns (own) | phase_gen |
+| bit errors, PRBS5 and runs of 1, 2, 4, 8 bits at every slot offset, 10% index, 2.0 V | 0 (d) | 0 | 0 | 0 | prbs |
+| bit errors, same at 2.56% index (stretch) | 0 (a) | | | 0 | prbs |
+| data toggles caused by channels 1, 2, 3 | 14, 4, 5 (d) | 15, 4, 4 | 14, 4, 5 | at least 1 each (own) | prbs |
+| calibration done after reset release, cycles | 37.9 (d) | 38.0 | 37.9 | 48 | prbs |
+| least differentiated input above the channel's idle input, 10% index | 22.8 mV (d) | 13.8 mV | 23.8 mV | none | prbs |
+| total power while receiving: analog 159.2 uW, logic in kit cells 21.1 uW | 180.3 uW (b) | | | 300 uW | power |
+| follower output, 2.0 and 3.3 V carrier | 0.729 to 1.034 V | 0.658 to 0.970 V (a) | 0.817 to 1.131 V | 0.3 to 1.4 V | envelope |
+| least spacing of a venv switch opening from any other switch edge | 3.91 ns | 6.01 ns | 3.09 ns | 3 ns (own) | phase_gen |
+| worst S_a to S_b interval against three slots | 153 ps | 188 ps | 104 ps | 300 ps (own) | phase_gen |
+| strobe after S_b opens | 2.01 to 2.22 ns | 3.11 to 3.82 ns | 1.56 to 1.58 ns | 1 to 5 ns (own) | phase_gen |
 | slot clock after a clk edge | 14.8 to 15.0 ns | 22.3 to 23.2 ns | 11.8 to 11.9 ns | 11 to 25 ns (own) | phase_gen |
-| comparator offset after trim, worst channel, no mismatch | 16.5 mV | no trip point on channel 3 | 23.1 mV | 6 mV, 3 sigma over 30 samples | offset, by hand |
-| idle input, reception against calibration | -13.0 mV | -8 to -11 mV | -11.5 mV | one LSB (own aim) | offset, by hand |
-| trim LSB at the comparator input | 2.25 mV | | | | offset, by hand |
-| logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns | | | 0, 0, 0 | flow |
-| logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 | | | 0, 0 | reset |
+| comparator offset after trim, worst channel, no mismatch | 2.83 mV | 3.09 mV | 4.10 mV | 6 mV, mean and 3 sigma over 30 samples | offset, by hand |
+| same, 3-sigma figure over 5 mismatch samples | 5.72 mV | not run | not run | as above | offset, by hand |
+| comparator offset before trim, worst channel, no mismatch | 13.0 mV | 8.9 mV | 13.5 mV | none (stretch) | offset, by hand |
+| idle input, reception against calibration, worst channel | -3.5 mV | -4.6 mV | -4.1 mV | one LSB (own aim) | offset, by hand |
+| trim LSB at the comparator input | 1.61 mV | 1.18 mV | 2.32 mV | | offset, by hand |
+| least distance of a trim code from 0 or 31, no mismatch (5 mismatch samples) | 9 (1 to 8) | 6 | 11 | | offset, by hand |
+| extracted core alone: offset after trim, 3-sigma figure over 10 samples | 5.17 mV | | | 6 mV | offset in signoff/core.toml |
+| logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns (c) | | | 0, 0, 0 | flow |
+| logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 (c) | | | 0, 0 | reset |
 
-The offset rows come from `signoff sim ... offset --corner CORNER --samples 0` runs of 2026-12-23, made while the bench was still listed in signoff/jiaskdiff.toml (it now runs through benches/offset.toml) and while the comparator was being resized (see doc/notes/offset_residual_attempts.md). That bench trims and measures all three channels in one transient on phase_gen, env_det and the core, but costs 1,200 to 1,430 s of CPU a sample at the tolerance (reltol 1e-4) that keeps its decisions monotonic, so CI does not run it and the offset rows stand open in signoff/pending. Its trip points are bracketed only to 1 to 16 mV. The crossings run (doc/crossings.md) met every follower and prbs row and missed the project's own edge-spacing row at ff_hot_low. Switch settling at the slot end with the real comparators is 0.34 (S_a), 0.02 (S_b) and 0.62 mV (S_c) at tt and at most 0.36 mV at ff_hot, but 3.2 mV (S_a) and 16.6 mV (S_c) at ss_cold, over the 1 mV budget, as signoff/pending records.
+The prbs rows at ss_cold and ff_hot come from runs with the threshold code 8 of the prbs bench (`signoff sim -D prbs=FOLDER`, a copy of the bench's files with that code, `--at amp=2.0 --at index=0.1`). (d) with the threshold code 9, the same way; the stretch row with code 3 as in the bench. (a) with phase_gen's late taps at L = 125 um, before their move to 118 um (doc/notes/late_tap_crossing.md). (b) the analog deck through `signoff sim`, whose power command timed out on a loaded machine after its analog deck; the logic deck was then run by hand in the same folder with ngspice. (c) from the clean-clone `.ci/run` of 2026-12-23 before the plate ballast; the logic did not change since.
 
-CPU time on one core, from the runs above: prbs about 13 minutes a point, power about 27 minutes for its two decks, envelope about 70 to 110 s a point, phase_gen about 60 s a corner, flow about 3 minutes, reset under 1 s, and the offset bench 20 to 24 minutes a sample. The clean-clone `.ci/run` of 2026-12-23 took 1,832 s of wall time on 8 cores, just over the 30-minute aim, with the power bench's two decks as its longest path.
+The offset rows without mismatch come from `signoff sim benches/offset.toml offset --corner CORNER --samples 0`. The bench trims and measures all three channels in one transient on phase_gen, env_det and the extracted core, at 8 to 19 CPU-minutes a sample (the figure grows with the load of the machine), so the 90 samples of the specification's offset rows (30 at each corner) are not run in CI, and those rows stand open in signoff/pending with these figures and the attempts of doc/notes/offset_residual_attempts.md. Five mismatch samples at tt (`--samples 5`) gave a 3-sigma figure of 5.72 mV (sample figures 3.54 to 4.80 mV), and one trim code came within 1 of the end of its range, because the raw offset has a systematic part of 8 to 13 mV; ss_cold and ff_hot have had no mismatch run. The drawn core's own row, core_offset_residual, runs in CI (signoff/core.toml): the same bench on the extracted core alone, ending after the residual search, gave a 3-sigma figure of 5.17 mV over 10 samples at tt (sample figures 2.07 to 4.37 mV) against 6 mV. The crossings run (doc/crossings.md) holds every phase_gen row at every crossing after the late taps moved to 118 um. Switch settling at the slot end with the real comparators and venv forced to 0.3 and 1.4 V is at most 0.71 mV at tt and 0.33 mV at ff_hot, but 3.1 to 3.3 mV (S_a) and 19.4 to 20.3 mV (S_c) at ss_cold and 1.2 and 2.0 mV at the ss_rc_low crossing, over the 1 mV budget, as signoff/pending records.
+
+CPU time of one run on one core, from the runs above, most of them made while the machine ran two to three times as many jobs as it has cores:
+
+| Bench | Run | CPU time |
+|---|---|---|
+| prbs, one point | CI run before the ballast, 8 cores | about 13 minutes |
+| power, analog deck | by hand, loaded machine | not measured alone (38 minutes of wall time with 20 jobs on 8 cores) |
+| power, logic deck (KLU, 2 ns step) | by hand, loaded machine | 466 s |
+| envelope, one point | CI run before the ballast | 70 to 110 s |
+| phase_gen, one corner | crossings run | about 75 s |
+| offset, whole demodulator, one sample | by hand, 3 to 8 jobs beside it; mismatch samples with 20 | 654 to 860 s at tt, 570 to 831 s at ss_cold, 503 to 704 s at ff_hot; 1,111 to 1,152 s for the mismatch samples at tt |
+| offset, core alone, residual only, one sample | by hand, 10 samples and 6 other jobs on 8 cores | 414 to 494 s |
+| flow | CI run before the ballast | about 3 minutes |
+| reset | CI run before the ballast | under 1 s |
+
+`.ci/run` runs the two configurations at once, and prints its wall time at the end. Its last clean-clone run before the ballast took 2,014 s on 8 cores; the core's 10 offset samples are new in it since then.
 
 ## Setup and commands
 
@@ -49,9 +69,9 @@ make all && signoff sim signoff/jiaskdiff.toml prbs --corner tt    # the whole d
 make all && make test                                              # the measurement tests
 ```
 
-`make test` installs pytest (requirements-test.txt) into a virtual environment under build/venv on its first run. `signoff run signoff/jiaskdiff.toml` runs every bench at every corner on the extracted core (`make all` draws and writes it), `signoff run signoff/core.toml` checks the drawn core alone, and `.ci/run` does what CI does and prints its wall time. The offset bench runs by hand, `signoff sim benches/offset.toml offset --corner tt --samples 0`, and `make crossings` runs the crossings.
+`make test` installs pytest (requirements-test.txt) into a virtual environment under build/venv on its first run. `signoff run signoff/jiaskdiff.toml` runs every bench at every corner on the extracted core (`make all` draws and writes it), `signoff run signoff/core.toml` checks the drawn core alone, and `.ci/run` does what CI does and prints its wall time. The offset bench on the whole demodulator runs by hand, `signoff sim benches/offset.toml offset --corner tt --samples 0`; signoff/core.toml runs its residual-only copy on the core alone. `make crossings` runs the crossings.
 
-The prbs pattern is written by `benches/make_prbs.py`, together with the bench's timing file (bit period, start, stretched bits and the data latency window that the bit-error counter accepts, 40 to 180 ns). In CI the pattern runs in four segments, each one slot later than the one before, so that every slot phase and every channel is exercised. `make prbs-phases` runs the whole pattern at each of the four slot offsets, at 2.0 and 3.3 V and tt, in build/prbs_phases; it is not part of CI.
+The prbs pattern is written by `benches/make_prbs.py`, together with the bench's timing file (bit period, start, stretched bits and the data latency window that the bit-error counter accepts, 40 to 180 ns). In CI the pattern runs in four segments, each one slot later than the one before, so that every slot phase and every channel is exercised. `make prbs-phases` runs the whole pattern at each of the four slot offsets, at 2.0 and 3.3 V and tt, in build/prbs_phases; it is not part of CI, and its results are in doc/prbs_phases.md.
 
 ## Ports
 
@@ -62,7 +82,7 @@ The prbs pattern is written by `benches/make_prbs.py`, together with the bench's
 | vref | in | comparator reference, 0.9 V, decoupled on chip by 5 pF |
 | clk | in | 13.56 MHz recovered clock |
 | rst_n | in | reset, active low; calibration starts at its release |
-| thr0..thr3 | in | threshold in trim LSBs: 12 at 10% index, 3 at 2.56% |
+| thr0..thr3 | in | threshold in trim LSBs: 8 at 10% index, 3 at 2.56% (doc/notes/threshold_code.md) |
 | data | out | demodulated data, 1 for the high carrier level, held at 1 until cal_done |
 | cal_done | out | calibration finished |
 | trim1_0..trim3_4 | out | calibrated 5-bit codes of the three comparators |

@@ -19,7 +19,6 @@ ss_cold is the sign-off corner of that name. The two corners of passives against
 
 | Bench | Block under test | Conditions | Rows |
 |---|---|---|---|
-| envelope | env_det loaded by phase_gen and the core, and the switches of a second phase_gen and core on a forced venv | 2.0 and 3.3 V carrier, 10% index | follower_low, follower_high |
 | phase_gen | phase_gen with the core as load | | venv_edge_spacing, differentiation_interval, strobe_after_sb_min, strobe_after_sb_max, slot_clock_early, slot_clock_late |
 | offset | comparators behind env_det, with the trim search | | offset_raw, offset_residual |
 | prbs | whole demodulator | tt only, 3.3 V carrier, 10% index | bit_errors, cal_cycles, toggles_channel1 to 3 |
@@ -30,42 +29,50 @@ The envelope bench also prints the settling of S_a, S_b and S_c at the end of th
 
 ## Results
 
-The envelope and phase_gen parts were run on 2026-12-23 on the schematics of that date, with the comparator's 3/0.5 input pair and precharged tail, by
+The envelope and phase_gen parts were first run on 2026-12-23 on the schematics of that date, with the comparator's 3/0.5 input pair and precharged tail and before the plate ballast (doc/notes/plate_ballast.md), by
 
 ```
 make crossings-blocks CROSSINGS_BENCHES="envelope phase_gen"
 ```
 
-which ran `signoff sim -j 1 crossings/jiaskdiff.toml BENCH --corner CORNER --out build/crossings/BENCH.CORNER` for each bench and crossing. It exited with status 1, because signoff sim fails a run in which a row is missed (phase_gen at ff_hot_low). The offset part has not been run yet. The prbs part was run the same day by `make crossings-prbs` (10.6 CPU-minutes) and is given at the end of the table.
+which ran `signoff sim -j 1 crossings/jiaskdiff.toml BENCH --corner CORNER --out build/crossings/BENCH.CORNER` for each bench and crossing. It exited with status 1, because signoff sim fails a run in which a row is missed (phase_gen at ff_hot_low). The prbs part was run the same day by `make crossings-prbs` (10.6 CPU-minutes) and is given at the end of the table. The prbs row below predates the ballast; on the present design the prbs bench at 3.3 V, tt and 10% index ran as part of `make prbs-phases`, the whole pattern at each of the four slot offsets, with no bit error (doc/prbs_phases.md).
+
+After the ballast and the late taps' move to L = 118 um (doc/notes/late_tap_crossing.md), the phase_gen part was run again at every crossing, by `signoff sim` of a copy of crossings/jiaskdiff.toml whose includes were made absolute, one run a crossing with `--out` folders of their own (ss_cold through a copy of signoff/jiaskdiff.toml, the same corner); its rows replace the earlier phase_gen rows. The envelope part was run again the same day on the present design, with the ballast and the late taps at 118 um, by `make crossings-blocks CROSSINGS_BENCHES=envelope`; its rows replace the earlier envelope rows. The offset part ran the same day, with the ballast and the late taps at 118 um, by `signoff sim -j 1 crossings/jiaskdiff.toml offset --corner CORNER --samples 0 --out build/crossings/offset.CORNER` for ff_hot_low, ss_rc_low and ff_rc_high at once (what `make crossings-blocks CROSSINGS_BENCHES=offset` runs one after another); its ss_cold row is the sign-off corner's run of the same bench and design. The offset bench gives figures without mismatch, and the offset_residual row asks for mean and 3 sigma over 30 samples, so these rows are not judged as met.
 
 Voltages are in V, ripple and settling in mV, power in uW (vdd_hv, ibias included) and times in ns or ps as named. Ripple is the peak-to-peak venv over the last bit of steady carrier and includes the steps that the switches and the comparators' kick-back leave on venv.
 
 | Bench | Crossing | Carrier | Figures | Rows and budget |
 |---|---|---|---|---|
-| envelope | ss_cold | 2.0 V | vout_min 0.63045, vout_max 0.77153, ripple_mv 111.3, env_power_uw 32.521, sa_settle_mv 2.861, sb_settle_mv 0.017, sc_settle_mv 12.624 | follower_low met, follower_high met, sa_settle_mv and sc_settle_mv over the 1 mV budget |
-| envelope | ss_cold | 3.3 V | vout_min 0.80826, vout_max 0.99501, ripple_mv 128.19, env_power_uw 32.256, sa_settle_mv 2.843, sb_settle_mv 0.019, sc_settle_mv 12.548 | follower_low met, follower_high met, sa_settle_mv and sc_settle_mv over the 1 mV budget |
-| envelope | ff_hot_low | 2.0 V | vout_min 0.75082, vout_max 0.89374, ripple_mv 114.08, env_power_uw 35.815, sa_settle_mv 0.165, sb_settle_mv 0.112, sc_settle_mv 0.2434 | follower_low met, follower_high met |
-| envelope | ff_hot_low | 3.3 V | vout_min 0.93796, vout_max 1.142, ripple_mv 131.16, env_power_uw 35.489, sa_settle_mv 0.233, sb_settle_mv 0.111, sc_settle_mv 0.2517 | follower_low met, follower_high met |
-| envelope | ss_rc_low | 2.0 V | vout_min 0.56094, vout_max 0.73272, ripple_mv 103.76, env_power_uw 37.06, sa_settle_mv 0.47, sb_settle_mv 0.078, sc_settle_mv 0.8125 | follower_low met, follower_high met |
-| envelope | ss_rc_low | 3.3 V | vout_min 0.76918, vout_max 1.0084, ripple_mv 136.3, env_power_uw 36.699, sa_settle_mv 0.466, sb_settle_mv 0.049, sc_settle_mv 0.8062 | follower_low met, follower_high met |
-| envelope | ff_rc_high | 2.0 V | vout_min 0.78045, vout_max 0.87361, ripple_mv 69.273, env_power_uw 39.583, sa_settle_mv 0.666, sb_settle_mv 0.0894, sc_settle_mv 0.2795 | follower_low met, follower_high met |
-| envelope | ff_rc_high | 3.3 V | vout_min 0.93231, vout_max 1.085, ripple_mv 99.043, env_power_uw 39.305, sa_settle_mv 0.58, sb_settle_mv 0.0874, sc_settle_mv 0.26 | follower_low met, follower_high met |
-| phase_gen | ss_cold |  | venv_spacing_ns 5.9965, interval_error_ps 150.14, strobe_min_ns 3.0512, strobe_max_ns 3.771, slot_clk_min_ns 22.234, slot_clk_max_ns 23.166 | venv_edge_spacing met, differentiation_interval met, strobe_after_sb_min met, strobe_after_sb_max met, slot_clock_early met, slot_clock_late met |
-| phase_gen | ff_hot_low |  | venv_spacing_ns 2.8831, interval_error_ps 84.444, strobe_min_ns 1.6646, strobe_max_ns 1.724, slot_clk_min_ns 12.071, slot_clk_max_ns 12.614 | venv_edge_spacing missed, differentiation_interval met, strobe_after_sb_min met, strobe_after_sb_max met, slot_clock_early met, slot_clock_late met |
-| phase_gen | ss_rc_low |  | venv_spacing_ns 3.3958, interval_error_ps 124.54, strobe_min_ns 1.6882, strobe_max_ns 1.8373, slot_clk_min_ns 12.16, slot_clk_max_ns 12.189 | venv_edge_spacing met, differentiation_interval met, strobe_after_sb_min met, strobe_after_sb_max met, slot_clock_early met, slot_clock_late met |
-| phase_gen | ff_rc_high |  | venv_spacing_ns 5.021, interval_error_ps 128.77, strobe_min_ns 2.4399, strobe_max_ns 2.6861, slot_clk_min_ns 17.633, slot_clk_max_ns 18.109 | venv_edge_spacing met, differentiation_interval met, strobe_after_sb_min met, strobe_after_sb_max met, slot_clock_early met, slot_clock_late met |
+| envelope | ss_cold | 2.0 V | vout_min 0.6574, vout_max 0.75106, ripple_mv 40.429, env_power_uw 32.327, sa_settle_mv 3.095, sb_settle_mv 0.223, sc_settle_mv 20.285 | follower_low met, follower_high met, sa_settle_mv and sc_settle_mv over the 1 mV budget |
+| envelope | ss_cold | 3.3 V | vout_min 0.82802, vout_max 0.96968, ripple_mv 54.244, env_power_uw 32.037, sa_settle_mv 3.189, sb_settle_mv 0.218, sc_settle_mv 19.893 | follower_low met, follower_high met, sa_settle_mv and sc_settle_mv over the 1 mV budget |
+| envelope | ff_hot_low | 2.0 V | vout_min 0.79655, vout_max 0.87364, ripple_mv 32.707, env_power_uw 35.642, sa_settle_mv 0.479, sb_settle_mv 0.348, sc_settle_mv 0.642 | follower_low met, follower_high met |
+| envelope | ff_hot_low | 3.3 V | vout_min 0.98742, vout_max 1.1111, ripple_mv 48.732, env_power_uw 35.253, sa_settle_mv 0.48, sb_settle_mv 0.348, sc_settle_mv 0.6431 | follower_low met, follower_high met |
+| envelope | ss_rc_low | 2.0 V | vout_min 0.62198, vout_max 0.7189, ripple_mv 32.452, env_power_uw 36.817, sa_settle_mv 1.201, sb_settle_mv 0.28, sc_settle_mv 1.9574 | follower_low met, follower_high met, sa_settle_mv and sc_settle_mv over the 1 mV budget |
+| envelope | ss_rc_low | 3.3 V | vout_min 0.84338, vout_max 0.98617, ripple_mv 59.857, env_power_uw 36.381, sa_settle_mv 1.206, sb_settle_mv 0.281, sc_settle_mv 1.9682 | follower_low met, follower_high met, sa_settle_mv and sc_settle_mv over the 1 mV budget |
+| envelope | ff_rc_high | 2.0 V | vout_min 0.7982, vout_max 0.86321, ripple_mv 22.871, env_power_uw 39.421, sa_settle_mv 0.608, sb_settle_mv 0.095, sc_settle_mv 0.4401 | follower_low met, follower_high met |
+| envelope | ff_rc_high | 3.3 V | vout_min 0.96478, vout_max 1.0677, ripple_mv 38.964, env_power_uw 39.073, sa_settle_mv 0.616, sb_settle_mv 0.093, sc_settle_mv 0.4461 | follower_low met, follower_high met |
+| phase_gen | ss_cold |  | venv_spacing_ns 6.011, interval_error_ps 188.37, strobe_min_ns 3.1119, strobe_max_ns 3.8222, slot_clk_min_ns 22.251, slot_clk_max_ns 23.178 | every phase_gen row met |
+| phase_gen | ff_hot_low |  | venv_spacing_ns 3.0859, interval_error_ps 103.67, strobe_min_ns 1.6492, strobe_max_ns 1.7143, slot_clk_min_ns 12.051, slot_clk_max_ns 12.613 | every phase_gen row met (venv_edge_spacing 2.8831 before the late taps moved) |
+| phase_gen | ss_rc_low |  | venv_spacing_ns 3.1792, interval_error_ps 160.47, strobe_min_ns 1.6774, strobe_max_ns 1.8506, slot_clk_min_ns 12.163, slot_clk_max_ns 12.193 | every phase_gen row met |
+| phase_gen | ff_rc_high |  | venv_spacing_ns 4.8781, interval_error_ps 147.77, strobe_min_ns 2.4109, strobe_max_ns 2.7288, slot_clk_min_ns 17.655, slot_clk_max_ns 18.105 | every phase_gen row met |
+| offset | ss_cold | 2.0 V | residual 3.0912, -2.386, 1.5118 mV; raw 8.9202, 8.7866, 7.5734 mV; lsb_mv 1.1773; state_diff_mv -4.6107; code_margin 6; bracket_mv 1.628 | worst channel 3.09 mV without mismatch |
+| offset | ff_hot_low | 2.0 V | residual 3.1877, 1.1899, 1.7131 mV; raw 8.3009, 11.321, 10.28 mV; lsb_mv 1.8864; state_diff_mv -4.1589; code_margin 10; bracket_mv 0.6784 | worst channel 3.19 mV without mismatch |
+| offset | ss_rc_low | 2.0 V | residual 3.9677, 2.9665, 3.1684 mV; raw 9.7963, 16.628, 8.6327 mV; lsb_mv 1.6088; state_diff_mv -3.5449; code_margin 7; bracket_mv 0.3623 | worst channel 3.97 mV without mismatch |
+| offset | ff_rc_high | 2.0 V | residual 2.1779, -0.6256, 0.7512 mV; raw 6.9893, 10.399, 8.8833 mV; lsb_mv 1.7495; state_diff_mv -4.7999; code_margin 9; bracket_mv 1.9644 | worst channel 2.18 mV without mismatch |
 | prbs | tt | 3.3 V | bit_errors 0, cal_cycles 37.895, toggles_channel1 8, toggles_channel2 6, toggles_channel3 9, vdiff_min_mv 90.417, venv_step_mv 100.78 | bit_errors met, cal_cycles met, toggles_channel1 to 3 met |
 
-The envelope bench took 70 to 110 s of CPU a point on one core, the phase_gen bench about 75 s.
+The envelope bench took 70 to 110 s of CPU a point on one core, the phase_gen bench about 75 s, and the offset bench 666 to 837 s a corner while the machine ran other benches beside it.
 
 ## Misses
 
 | Bench | Crossing | Figure | Value | Limit | State |
 |---|---|---|---|---|---|
-| phase_gen | ff_hot_low | venv_spacing_ns (row venv_edge_spacing) | 2.88 ns | at least 3 ns | listed, not mended |
-| envelope | ss_cold | sc_settle_mv | 12.6 mV | 1 mV budget | listed, not mended |
-| envelope | ss_cold | sa_settle_mv | 2.9 mV | 1 mV budget | listed, not mended |
+| phase_gen | ff_hot_low | venv_spacing_ns (row venv_edge_spacing) | 2.88 ns | at least 3 ns | mended: late taps at 118 um, 3.09 ns (doc/notes/late_tap_crossing.md) |
+| envelope | ss_cold | sc_settle_mv | 12.6 mV, 20.3 mV with the ballast | 1 mV budget | listed, not mended |
+| envelope | ss_cold | sa_settle_mv | 2.9 mV, 3.2 mV with the ballast | 1 mV budget | listed, not mended |
+| envelope | ss_rc_low | sc_settle_mv | 2.0 mV with the ballast (0.81 mV before) | 1 mV budget | listed, not mended |
+| envelope | ss_rc_low | sa_settle_mv | 1.2 mV with the ballast (0.47 mV before) | 1 mV budget | listed, not mended |
 
-At ff_hot_low the phase generator's edges on venv come closer together than the row venv_edge_spacing allows. The row is the project's own, not a locked one, and the phase generator is not yet mended for it.
+At ff_hot_low the phase generator's edges on venv came closer together than the row venv_edge_spacing allows. The late taps now leave at least 3.09 ns at every corner and crossing.
 
-At ss_cold the comparator's strobe of channels 1 and 3 ends about 6 ns before S_c opens (channel 2, on the late edge set, 14 ns). The reset of the latch kicks both inputs, and vdiff is still 5 to 13 mV from vref when S_c opens, because it returns to vref through Cs, S_a and venv, while vdum, whose outer plate floats, settles within 0.1 mV. S_a shows the same kick on its plate. Every other crossing keeps all three switches within 1 mV. ss_cold is also a sign-off corner, so the case stands there as well.
+At ss_cold the comparator's strobe of channels 1 and 3 ends about 6 ns before S_c opens (channel 2, on the late edge set, 14 ns). The reset of the latch kicks both inputs, and vdiff is still 5 to 13 mV from vref when S_c opens, because it returns to vref through Cs, S_a and venv, while vdum, whose outer plate floats, settles within 0.1 mV. S_a shows the same kick on its plate. The figures of that sentence come from the run before the ballast. The ballast adds 103 fF to each outer plate, which S_a must charge from venv, and the settling grew: 20 mV (S_c) and 3.2 mV (S_a) at ss_cold, and 2.0 and 1.2 mV at ss_rc_low, the passives-against-transistors crossing with slow devices. The other two crossings keep all three switches within 1 mV. ss_cold is also a sign-off corner, so the case stands there as well.
