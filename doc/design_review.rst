@@ -186,4 +186,4 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - One transient trims and measures all three channels, with the search and the trip points together. With the plate ballast it runs at ngspice's default tolerance, and the drawn core's configuration runs a residual-only copy on the core alone.
      - CPU time of each bench in the README; CI wall time
-     - the bench exists; on the whole demodulator it costs 11 to 14 CPU-minutes a sample, so its 90 samples are not in CI; the core's 10 samples are
+     - the bench exists; on the whole demodulator it costs 8 to 19 CPU-minutes a sample, so its 90 samples are not in CI; the core's 10 samples are, at 317 to 420 s each

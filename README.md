@@ -15,17 +15,17 @@ jiaskdiff is a self-calibrating ASK demodulator for the 13.56 MHz interface of a
 
 ## Results
 
-The three channels, their trim devices, the balancing differentiator and the vref capacitor are drawn (layout/jiaskdiff_core.tcl) and pass DRC (KLayout and Magic), LVS and extraction in signoff/core.toml. Every bench of the demodulator simulates that core as extracted (capacitance only), with env_det and phase_gen as schematics (xschem leaves with junction areas and estimated wire loads). The corners are tt (1.8 V, vdd_hv 3.3 V, 27 C), ss_cold (ss, 1.62 V, 3.0 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 3.6 V, 125 C, low R and C). The figures come from `signoff sim` runs of 2026-12-23 of the named bench of signoff/jiaskdiff.toml (or, for offset, benches/offset.toml and signoff/core.toml) on the design as committed, unless the row says otherwise. The limit column gives the specification's limit, or says that the row is the project's own.
+The three channels, their trim devices, the balancing differentiator and the vref capacitor are drawn (layout/jiaskdiff_core.tcl) and pass DRC (KLayout and Magic), LVS and extraction in signoff/core.toml. Every bench of the demodulator simulates that core as extracted (capacitance only), with env_det and phase_gen as schematics (xschem leaves with junction areas and estimated wire loads). The corners are tt (1.8 V, vdd_hv 3.3 V, 27 C), ss_cold (ss, 1.62 V, 3.0 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 3.6 V, 125 C, low R and C). The figures come from the clean-clone `.ci/run` of 2026-12-23 on the commit "Plate ballast on each differentiator's outer plates, ..." (signoff run of signoff/jiaskdiff.toml and signoff/core.toml), and the offset rows of the whole demodulator from `signoff sim` runs by hand on the same design, as the rows say. The limit column gives the specification's limit, or says that the row is the project's own.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| bit errors, PRBS5 and runs of 1, 2, 4, 8 bits at every slot offset, 10% index, 2.0 V | 0 (d) | 0 | 0 | 0 | prbs |
-| bit errors, same at 2.56% index (stretch) | 0 (a) | | | 0 | prbs |
-| data toggles caused by channels 1, 2, 3 | 14, 4, 5 (d) | 15, 4, 4 | 14, 4, 5 | at least 1 each (own) | prbs |
-| calibration done after reset release, cycles | 37.9 (d) | 38.0 | 37.9 | 48 | prbs |
-| least differentiated input above the channel's idle input, 10% index | 22.8 mV (d) | 13.8 mV | 23.8 mV | none | prbs |
-| total power while receiving: analog 159.2 uW, logic in kit cells 21.1 uW | 180.3 uW (b) | | | 300 uW | power |
-| follower output, 2.0 and 3.3 V carrier | 0.729 to 1.034 V | 0.658 to 0.970 V (a) | 0.817 to 1.131 V | 0.3 to 1.4 V | envelope |
+| bit errors, PRBS5 and runs of 1, 2, 4, 8 bits at every slot offset, 10% index, 2.0 V, threshold code 8 | 0 | 0 | 0 | 0 | prbs |
+| bit errors, same at 2.56% index, threshold code 3 (stretch) | 0 | | | 0 | prbs |
+| data toggles caused by channels 1, 2, 3 | 14, 4, 5 | 15, 4, 4 | 14, 4, 5 | at least 1 each (own) | prbs |
+| calibration done after reset release, cycles | 37.9 | 38.0 | 37.9 | 48 | prbs |
+| least differentiated input above the channel's idle input, 10% index | 22.8 mV | 13.8 mV | 23.8 mV | none | prbs |
+| total power while receiving: analog 158.8 uW, logic in kit cells 20.9 uW | 179.6 uW | | | 300 uW | power |
+| follower output, 2.0 and 3.3 V carrier | 0.729 to 1.034 V | 0.657 to 0.970 V | 0.817 to 1.130 V | 0.3 to 1.4 V | envelope |
 | least spacing of a venv switch opening from any other switch edge | 3.91 ns | 6.01 ns | 3.09 ns | 3 ns (own) | phase_gen |
 | worst S_a to S_b interval against three slots | 153 ps | 188 ps | 104 ps | 300 ps (own) | phase_gen |
 | strobe after S_b opens | 2.01 to 2.22 ns | 3.11 to 3.82 ns | 1.56 to 1.58 ns | 1 to 5 ns (own) | phase_gen |
@@ -36,29 +36,28 @@ The three channels, their trim devices, the balancing differentiator and the vre
 | idle input, reception against calibration, worst channel | -3.5 mV | -4.6 mV | -4.1 mV | one LSB (own aim) | offset, by hand |
 | trim LSB at the comparator input | 1.61 mV | 1.18 mV | 2.32 mV | | offset, by hand |
 | least distance of a trim code from 0 or 31, no mismatch (5 mismatch samples) | 9 (1 to 8) | 6 | 11 | | offset, by hand |
-| extracted core alone: offset after trim, 3-sigma figure over 10 samples | 5.17 mV | | | 6 mV | offset in signoff/core.toml |
-| logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns (c) | | | 0, 0, 0 | flow |
-| logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 (c) | | | 0, 0 | reset |
+| extracted core alone: offset after trim, 3-sigma figure over 10 samples | 5.17 mV | | | 6 mV, met | offset in signoff/core.toml |
+| logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns | | | 0, 0, 0 | flow |
+| logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 | | | 0, 0 | reset |
 
-The prbs rows at ss_cold and ff_hot come from runs with the threshold code 8 of the prbs bench (`signoff sim -D prbs=FOLDER`, a copy of the bench's files with that code, `--at amp=2.0 --at index=0.1`). (d) with the threshold code 9, the same way; the stretch row with code 3 as in the bench. (a) with phase_gen's late taps at L = 125 um, before their move to 118 um (doc/notes/late_tap_crossing.md). (b) the analog deck through `signoff sim`, whose power command timed out on a loaded machine after its analog deck; the logic deck was then run by hand in the same folder with ngspice. (c) from the clean-clone `.ci/run` of 2026-12-23 before the plate ballast; the logic did not change since.
+The offset rows are by hand: `signoff sim benches/offset.toml offset --corner CORNER --samples 0` for the rows without mismatch, `--samples 5` for the 3-sigma figure.
 
-The offset rows without mismatch come from `signoff sim benches/offset.toml offset --corner CORNER --samples 0`. The bench trims and measures all three channels in one transient on phase_gen, env_det and the extracted core, at 8 to 19 CPU-minutes a sample (the figure grows with the load of the machine), so the 90 samples of the specification's offset rows (30 at each corner) are not run in CI, and those rows stand open in signoff/pending with these figures and the attempts of doc/notes/offset_residual_attempts.md. Five mismatch samples at tt (`--samples 5`) gave a 3-sigma figure of 5.72 mV (sample figures 3.54 to 4.80 mV), and one trim code came within 1 of the end of its range, because the raw offset has a systematic part of 8 to 13 mV; ss_cold and ff_hot have had no mismatch run. The drawn core's own row, core_offset_residual, runs in CI (signoff/core.toml): the same bench on the extracted core alone, ending after the residual search, gave a 3-sigma figure of 5.17 mV over 10 samples at tt (sample figures 2.07 to 4.37 mV) against 6 mV. The crossings run (doc/crossings.md) holds every phase_gen row at every crossing after the late taps moved to 118 um. Switch settling at the slot end with the real comparators and venv forced to 0.3 and 1.4 V is at most 0.71 mV at tt and 0.33 mV at ff_hot, but 3.1 to 3.3 mV (S_a) and 19.4 to 20.3 mV (S_c) at ss_cold and 1.2 and 2.0 mV at the ss_rc_low crossing, over the 1 mV budget, as signoff/pending records.
+The bench trims and measures all three channels in one transient on phase_gen, env_det and the extracted core, at 8 to 19 CPU-minutes a sample (the figure grows with the load of the machine), so the 90 samples of the specification's offset rows (30 at each corner) are not run in CI, and those rows stand open in signoff/pending with these figures and the attempts of doc/notes/offset_residual_attempts.md. Five mismatch samples at tt (`--samples 5`) gave a 3-sigma figure of 5.72 mV (sample figures 3.54 to 4.80 mV), and one trim code came within 1 of the end of its range, because the raw offset has a systematic part of 8 to 13 mV; ss_cold and ff_hot have had no mismatch run. The drawn core's own row, core_offset_residual, runs in CI (signoff/core.toml): the same bench on the extracted core alone, ending after the residual search, gave a 3-sigma figure of 5.17 mV over 10 samples at tt (sample figures 2.07 to 4.37 mV) against 6 mV. The crossings run (doc/crossings.md) holds every phase_gen row at every crossing after the late taps moved to 118 um. Switch settling at the slot end with the real comparators and venv forced to 0.3 and 1.4 V is at most 0.71 mV at tt and 0.33 mV at ff_hot, but 3.1 to 3.3 mV (S_a) and 19.4 to 20.3 mV (S_c) at ss_cold and 1.2 and 2.0 mV at the ss_rc_low crossing, over the 1 mV budget, as signoff/pending records.
 
-CPU time of one run on one core, from the runs above, most of them made while the machine ran two to three times as many jobs as it has cores:
+Time of one run, from the runs above; the by-hand runs were made while the machine ran up to two to three times as many jobs as it has cores, and in the CI run the two configurations shared its 8 cores, so the wall times there are upper bounds of the CPU time:
 
-| Bench | Run | CPU time |
+| Bench | Run | Time |
 |---|---|---|
-| prbs, one point | CI run before the ballast, 8 cores | about 13 minutes |
-| power, analog deck | by hand, loaded machine | not measured alone (38 minutes of wall time with 20 jobs on 8 cores) |
-| power, logic deck (KLU, 2 ns step) | by hand, loaded machine | 466 s |
-| envelope, one point | CI run before the ballast | 70 to 110 s |
-| phase_gen, one corner | crossings run | about 75 s |
-| offset, whole demodulator, one sample | by hand, 3 to 8 jobs beside it; mismatch samples with 20 | 654 to 860 s at tt, 570 to 831 s at ss_cold, 503 to 704 s at ff_hot; 1,111 to 1,152 s for the mismatch samples at tt |
-| offset, core alone, residual only, one sample | by hand, 10 samples and 6 other jobs on 8 cores | 414 to 494 s |
-| flow | CI run before the ballast | about 3 minutes |
-| reset | CI run before the ballast | under 1 s |
+| prbs, one point | clean-clone CI run | 23 to 24 minutes of wall time |
+| power, both decks | clean-clone CI run | 21 minutes of wall time (analog deck 15.4, logic deck 5.5); the logic deck alone 466 s of CPU by hand |
+| envelope, one point | CI run before the ballast | 70 to 110 s of CPU |
+| phase_gen, one corner | crossings run | about 75 s of CPU |
+| offset, whole demodulator, one sample | by hand, 3 to 8 jobs beside it; mismatch samples with 20 | CPU (cpu_s): 654 to 860 s at tt, 570 to 831 s at ss_cold, 503 to 704 s at ff_hot; 1,111 to 1,152 s for the mismatch samples at tt |
+| offset, core alone, residual only, one sample | clean-clone CI run | 317 to 420 s of CPU (the bench's cpu_s) |
+| flow | CI run before the ballast | about 3 minutes of CPU |
+| reset | CI run before the ballast | under 1 s of CPU |
 
-`.ci/run` runs the two configurations at once, and prints its wall time at the end. Its last clean-clone run before the ballast took 2,014 s on 8 cores; the core's 10 offset samples are new in it since then.
+`.ci/run` runs the two configurations at once, and prints its wall time at the end: 1,665 s on 8 cores in the clean-clone run above, with the core's 10 offset samples and the demodulator's prbs points as its longest paths.
 
 ## Setup and commands
 
