@@ -112,9 +112,7 @@ def settings(core_alone, residual_only):
         "includes": includes,
         "vdd": number("SIGNOFF_VDD", low=1.0, high=2.5),
         "amp": number("SIGNOFF_AMP", default=AMP_DEFAULT, low=0.5, high=5.0),
-        "core_alone": core_alone,
         "model": model,
-        "residual_only": residual_only,
     }
 
 
