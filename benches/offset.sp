@@ -141,7 +141,7 @@ meas tran t_hold when v(hold1)=$vmid fall=1
 meas tran t_active when v(active)=$vmid rise=1
 * a residual-only run has no raw stage
 let raw_seen = vecmax(v(raw))
-if raw_seen > v(vdd)[0] / 2
+if raw_seen > vmid
   meas tran t_raw when v(raw)=$vmid rise=1
   meas tran t_rawstart when v(active)=$vmid rise=2
 end

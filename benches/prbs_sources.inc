@@ -4,6 +4,8 @@
 .param tclk = {1/fc}
 .param trel = 400n
 .param amp_low = {amp*(1-index)/(1+index)}
+* threshold code: 8 at 10% index, 9.4 to 18.6 mV over the corners, 4.4 mV or more below the least
+* input (doc/notes/threshold_code.md); 3 at 2.56%
 .param thrcode = {index > 0.05 ? 8 : 3}
 
 * supplies and reference ramped from zero
