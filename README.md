@@ -42,22 +42,24 @@ The three channels, their trim devices, the balancing differentiator and the vre
 
 The offset rows are by hand: `signoff sim benches/offset.toml offset --corner CORNER --samples 0` for the rows without mismatch, `--samples 5` for the 3-sigma figure.
 
+The stretch point at 2.56% index decodes without errors in CI, with a least input of 5.49 mV above idle at tt, but a trial with ngspice's device bypass, which moves the solution by about 1 mV, gave 3 errors there: its margin is of that size (doc/notes/solver_bypass.md).
+
 The bench trims and measures all three channels in one transient on phase_gen, env_det and the extracted core, at 8 to 19 CPU-minutes a sample (the figure grows with the load of the machine), so the 90 samples of the specification's offset rows (30 at each corner) are not run in CI, and those rows stand open in signoff/pending with these figures and the attempts of doc/notes/offset_residual_attempts.md. Five mismatch samples at tt (`--samples 5`) gave a 3-sigma figure of 5.72 mV (sample figures 3.54 to 4.80 mV), and one trim code came within 1 of the end of its range, because the raw offset has a systematic part of 8 to 13 mV; ss_cold and ff_hot have had no mismatch run. The drawn core's own row, core_offset_residual, runs in CI (signoff/core.toml): the same bench on the extracted core alone, ending after the residual search, gave a 3-sigma figure of 5.17 mV over 10 samples at tt (sample figures 2.07 to 4.37 mV) against 6 mV. The crossings run (doc/crossings.md) holds every phase_gen row at every crossing after the late taps moved to 118 um. Switch settling at the slot end with the real comparators and venv forced to 0.3 and 1.4 V is at most 0.71 mV at tt and 0.33 mV at ff_hot, but 3.1 to 3.3 mV (S_a) and 19.4 to 20.3 mV (S_c) at ss_cold and 1.2 and 2.0 mV at the ss_rc_low crossing, over the 1 mV budget, as signoff/pending records.
 
 Time of one run, from the runs above; the by-hand runs were made while the machine ran up to two to three times as many jobs as it has cores, and in the CI run the two configurations shared its 8 cores, so the wall times there are upper bounds of the CPU time:
 
 | Bench | Run | Time |
 |---|---|---|
-| prbs, one point | clean-clone CI run | 23 to 24 minutes of wall time |
-| power, both decks | clean-clone CI run | 21 minutes of wall time (analog deck 15.4, logic deck 5.5); the logic deck alone 466 s of CPU by hand |
+| prbs, one point | clean-clone CI run, the core's configuration at a lower priority | 18 to 20 minutes of wall time |
+| power, both decks | clean-clone CI run, as above | 16 minutes of wall time (analog deck 10.3, logic deck 6.0); the logic deck alone 466 s of CPU by hand |
 | envelope, one point | CI run before the ballast | 70 to 110 s of CPU |
 | phase_gen, one corner | crossings run | about 75 s of CPU |
 | offset, whole demodulator, one sample | by hand, 3 to 8 jobs beside it; mismatch samples with 20 | CPU (cpu_s): 654 to 860 s at tt, 570 to 831 s at ss_cold, 503 to 704 s at ff_hot; 1,111 to 1,152 s for the mismatch samples at tt |
-| offset, core alone, residual only, one sample | clean-clone CI run | 317 to 420 s of CPU (the bench's cpu_s) |
+| offset, core alone, residual only, one sample | clean-clone CI run | 332 to 456 s of CPU (the bench's cpu_s) |
 | flow | CI run before the ballast | about 3 minutes of CPU |
 | reset | CI run before the ballast | under 1 s of CPU |
 
-`.ci/run` runs the two configurations at once, and prints its wall time at the end: 1,665 s on 8 cores in the clean-clone run above, with the core's 10 offset samples and the demodulator's prbs points as its longest paths.
+`.ci/run` runs the two configurations at once, the core's at a lower priority, and prints its wall time at the end: 1,630 s on 8 cores in the clean-clone run of 2026-12-23 on the commit "CI runs the core's configuration at a lower priority; ...", with the prbs points (spec 1,208 s, faults 259 s after it) and the core's 10 offset samples (spec 1,604 s, 8 samples at a time) as its longest paths; the same design had taken 1,665 to 2,094 s before. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
 
 ## Setup and commands
 
