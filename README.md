@@ -50,16 +50,16 @@ Time of one run, from the runs above; the by-hand runs were made while the machi
 
 | Bench | Run | Time |
 |---|---|---|
-| prbs, one point | clean-clone CI run, the core's configuration at a lower priority | 18 to 20 minutes of wall time |
-| power, both decks | clean-clone CI run, as above | 16 minutes of wall time (analog deck 10.3, logic deck 6.0); the logic deck alone 466 s of CPU by hand |
+| prbs, one point | clean-clone CI run, the core's configuration at a lower priority | 20 to 22 minutes of wall time |
+| power, both decks | clean-clone CI run, as above | 17 minutes of wall time (analog deck 11.0, logic deck 6.3); the logic deck alone 466 s of CPU by hand |
 | envelope, one point | CI run before the ballast | 70 to 110 s of CPU |
 | phase_gen, one corner | crossings run | about 75 s of CPU |
 | offset, whole demodulator, one sample | by hand, 3 to 8 jobs beside it; mismatch samples with 20 | CPU (cpu_s): 654 to 860 s at tt, 570 to 831 s at ss_cold, 503 to 704 s at ff_hot; 1,111 to 1,152 s for the mismatch samples at tt |
-| offset, core alone, residual only, one sample | clean-clone CI run | 332 to 456 s of CPU (the bench's cpu_s) |
+| offset, core alone, residual only, one sample | clean-clone CI run | 366 to 441 s of CPU (the bench's cpu_s) |
 | flow | CI run before the ballast | about 3 minutes of CPU |
 | reset | CI run before the ballast | under 1 s of CPU |
 
-`.ci/run` runs the two configurations at once, the core's at a lower priority, and prints its wall time at the end: 1,630 s on 8 cores in the clean-clone run of 2026-12-23 on the commit "CI runs the core's configuration at a lower priority; ...", with the prbs points (spec 1,208 s, faults 259 s after it) and the core's 10 offset samples (spec 1,604 s, 8 samples at a time) as its longest paths; the same design had taken 1,665 to 2,094 s before. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
+`.ci/run` runs the two configurations at once and prints its wall time at the end: 1,551 s on 8 cores in the clean-clone run of 2026-12-23 on the commit "CI: the demodulator's four prbs points start at once, ..." (the figures above were the same in it). The demodulator's configuration starts its first 11 runs at once, so that all four prbs points start at the beginning (spec 1,298 s, then the faults 230 s); the core's runs at a lower priority, its 10 offset samples five at a time (spec 1,490 s). The same design took 1,665 to 2,094 s with both at equal priority, 1,630 s with the core's lower but eight samples at a time, and 1,905 s with all ten at once, which made every run about a quarter slower. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
 
 ## Setup and commands
 
