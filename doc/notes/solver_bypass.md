@@ -25,4 +25,4 @@ Bypass skips a device when its voltages move less than reltol of their value plu
 
 ## Fix
 
-No bypass: the decks keep KLU and the default tolerance. The stretch point at 2.56% index decodes without errors without bypass, but its result moved with a numerical change of about 1 mV, so its margin is of that size. CI instead runs the core's configuration at a lower priority (`nice` in .ci/run), so that the prbs points, its longest runs, keep their cores.
+No bypass: the decks keep KLU and the default tolerance. The stretch point at 2.56% index decodes without errors without bypass, but its result changed with a solver setting that lets voltages err by about 1 mV, so its margin is of that size. CI instead schedules the runs (.ci/run): the demodulator's configuration starts all four prbs points at once, and the core's runs at a lower priority with its offset samples five at a time, in the cores that the prbs points leave.
