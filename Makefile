@@ -140,3 +140,65 @@ crossings-prbs: all layout
 	signoff sim -j $(CROSSINGS_JOBS) $(CROSSINGS_CONFIG) prbs --corner tt --at amp=3.3 --at index=0.1 \
 	  --out build/crossings/prbs.tt > build/crossings/prbs.tt.log 2>&1; status=$$?; \
 	  cat build/crossings/prbs.tt.log; exit $$status
+
+# real-number model of the demodulator and its bench, in Verilator
+.PHONY: model
+all: model
+model: build/model/model_tb
+
+MODEL_SOURCES := rtl/model/jiaskdiff_model_pkg.sv rtl/demod_logic.sv rtl/model/jiaskdiff_model.sv benches/model_tb.sv
+VERILATOR_FLAGS := --binary --timing -O3 --timescale 1ns/1ps -Wall -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+  -Wno-UNUSEDPARAM -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-UNDRIVEN
+
+build/model/model_tb: $(MODEL_SOURCES) $(wildcard rtl/model/*.svh)
+	@rm -rf build/model/obj_dir && mkdir -p build/model
+	cd build/model && verilator $(VERILATOR_FLAGS) --top-module model_tb -I$(abspath rtl/model) \
+	  $(abspath $(MODEL_SOURCES)) -o model_tb > verilator.log 2>&1 || { cat verilator.log; exit 1; }
+	cp build/model/obj_dir/model_tb $@
+
+# a cell's own symbol sets the pin order of its .subckt line
+$(foreach cell,$(XSCHEM_CELLS),$(eval build/xschem/$(cell).spice: $(wildcard xschem/$(cell).sym)))
+
+# pictures of the wired leaf schematics, outside all: picture size in pixels (one per xschem unit),
+# then the sheet area shown. Pin names are hidden and pin markers stripped to keep latch_comp small.
+.PHONY: schematics
+SCHEMATIC_VIEW_env_det := 3450 1000 -1200 -950 2250 50
+SCHEMATIC_VIEW_sc_diff := 2750 950 -350 -850 2400 100
+SCHEMATIC_VIEW_latch_comp := 4400 2400 -100 -950 4300 1450
+SCHEMATIC_LAYERS := set enable_layer(7) 0; xschem enable_layers;
+
+schematics: doc/env_det.svg doc/sc_diff.svg doc/latch_comp.svg
+
+doc/%.svg: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/schematics $(HOME)/.xschem
+	@rm -f build/schematics/$*.svg
+	xschem --rcfile xschem/xschemrc -q -x --tcl 'set dark_colorscheme 0' \
+	  --command '$(SCHEMATIC_LAYERS) xschem print svg $(abspath build/schematics/$*.svg) $(SCHEMATIC_VIEW_$*)' \
+	  $< > build/schematics/$*.log 2>&1
+	@grep -q '^<svg' build/schematics/$*.svg || { cat build/schematics/$*.log; echo "xschem made no picture of $*"; exit 1; }
+	sed '/<path class="l5" d="[^"]*z"\/>/d' build/schematics/$*.svg > $@
+
+# sweeps of the model outside CI: the model bench at one corner, then its parameters swept
+MODEL_SWEEP_CORNER ?= tt
+MODEL_SWEEP_BITS ?= 200000
+MODEL_SWEEP_RUN = build/model_sweeps/bench.$(MODEL_SWEEP_CORNER)/spec/model/$(MODEL_SWEEP_CORNER)_amp_2.0_index_0.1_snr_db_24
+
+.PHONY: model-sweeps plots
+model-sweeps: all layout
+	@mkdir -p build/model_sweeps
+	signoff sim signoff/jiaskdiff.toml model --corner $(MODEL_SWEEP_CORNER) --out build/model_sweeps/bench.$(MODEL_SWEEP_CORNER) \
+	  > build/model_sweeps/bench.$(MODEL_SWEEP_CORNER).log 2>&1 || true
+	python3 benches/model_sweep.py $(MODEL_SWEEP_RUN) build/model_sweeps/$(MODEL_SWEEP_CORNER) --bits $(MODEL_SWEEP_BITS) \
+	  | tee build/model_sweeps/$(MODEL_SWEEP_CORNER).log
+
+# datasheet curves from the sweep's bench run and results, in a virtual environment with matplotlib
+PLOT_VENV := build/plotvenv
+
+$(PLOT_VENV)/installed: requirements-plots.txt
+	rm -rf $(PLOT_VENV)
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements-plots.txt
+	touch $@
+
+plots: $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python tools/datasheet_plots.py $(MODEL_SWEEP_RUN) build/model_sweeps/$(MODEL_SWEEP_CORNER) doc

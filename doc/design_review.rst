@@ -42,19 +42,19 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - Each hold ends at the end of its channel's own sample slot.
      - prbs bench; cal_cycles; the model's phase sweep
-     - prbs: yes; phase sweep: no
+     - prbs: yes; phase sweep: yes (`make model-sweeps`, eight clock phases over a carrier period by four data phases, doc/model_sweeps.md)
    * - R6
      - Taking the model's least voltage from a noisy run puts it near 28% of the step against 55% without noise.
      - serious
      - The model's least voltage is taken with noise off over the same pattern, corner and phases.
      - model_agreement
-     - no
+     - yes (the model bench runs the transistors' pattern and the model's, noise off)
    * - R7
      - 30,000 error-free bits bound the rate only at 1e-4, so the row passes by luck.
      - serious
      - At least 1e6 bits with a fixed seed, the model stepping once per slot, margin printed in sigma.
      - ber_model
-     - no
+     - yes (1e6 bits, seed 7, the model stepping at every phase_gen edge; margin_sigma printed)
    * - R8
      - The power bench with the logic in kit cells takes over an hour.
      - serious
@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - The model runs its bit-error count at 3.3 V as well as 2.0 V, and thr is chosen for amplitude as well as index.
      - ber_3v3 in the project's pending list until the model exists
-     - no
+     - yes (ber_3v3, a row of signoff/jiaskdiff.toml, code 13 at 3.3 V)
    * - S2
      - The offset row can pass on the schematic while strobe coupling in the drawn channel adds offset that calibration cannot see.
      - serious
