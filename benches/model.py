@@ -187,11 +187,6 @@ let h_re = real(v(xenv.gate))
 let h_im = imag(v(xenv.gate))
 echo "gate_re_5meg = $&h_re"
 echo "gate_im_5meg = $&h_im"
-ac lin 1 15e6 15e6
-let h_re = real(v(xenv.gate))
-let h_im = imag(v(xenv.gate))
-echo "gate_re_15meg = $&h_re"
-echo "gate_im_15meg = $&h_im"
 alter @vp[acmag] = 0
 alter @vn[acmag] = 0
 alter @iprobe[acmag] = 1
@@ -327,7 +322,8 @@ def trip_points(output, vdd, conditions):
     return trips
 
 
-# the core's load on venv with every S_a and S_c closed, then with S_c open
+# the core's load on venv with every S_a and S_c closed, then with S_c open, at 1 MHz, well below the switches'
+# own corner at a slow corner
 def core_load(folder, text):
     deck = text + """vdd vdd 0 {vdd}
 vss vss 0 0
@@ -352,14 +348,14 @@ vunit unit 0 dc 0.8 ac 1
 xunit unit vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 .control
 set num_threads=1
-ac lin 1 10e6 10e6
-let c_held = -imag(i(vvenv)) / (2 * pi * 10e6)
-let c_unit = -imag(i(vunit)) / (2 * pi * 10e6)
+ac lin 1 1e6 1e6
+let c_held = -imag(i(vvenv)) / (2 * pi * 1e6)
+let c_unit = -imag(i(vunit)) / (2 * pi * 1e6)
 echo "load_held = $&c_held"
 echo "mim_unit = $&c_unit"
 alter vsc dc = 0
-ac lin 1 10e6 10e6
-let c_float = -imag(i(vvenv)) / (2 * pi * 10e6)
+ac lin 1 1e6 1e6
+let c_float = -imag(i(vvenv)) / (2 * pi * 1e6)
 echo "load_floating = $&c_float"
 .endc
 .end
@@ -439,9 +435,7 @@ def envelope_parameters(transient, small, amplitude, low):
     if gain <= 0:
         raise BenchError(f"venv falls by {1e3 * (low_level - high_level):.1f} mV when the carrier rises")
     h0 = figure(small, "gate_dc_gain")
-    fits = [mf.two_poles((h0, complex(figure(small, f"gate_re_{tag}"), figure(small, f"gate_im_{tag}"))), frequency)
-            for tag, frequency in (("5meg", 5e6), ("15meg", 15e6))]
-    tau1, tau2 = fits[0]
+    tau1, tau2 = mf.two_poles((h0, complex(figure(small, "gate_re_5meg"), figure(small, "gate_im_5meg"))), 5e6)
     zout = complex(figure(small, "zout_re"), figure(small, "zout_im"))
     rout = abs(zout)
     cnode = max(figure(small, "yout_im_1g") / (2 * math.pi * 1e9), 15e-15)
@@ -456,8 +450,7 @@ def envelope_parameters(transient, small, amplitude, low):
         "env_tau1": tau1, "env_tau2": tau2,
         "env_ripple_per_volt": abs(ripple) / amplitude, "env_ripple_phase": math.atan2(ripple.imag, ripple.real),
         "env_carrier_freq": FC, "env_rout": rout, "env_cnode": cnode, "env_noise_step": 4.6e-9,
-    }, {"venv_dc_gain_ac": figure(small, "venv_dc_gain"), "tau1_15meg": fits[1][0], "tau2_15meg": fits[1][1],
-        "venv_noise_rms": noise}
+    }, {"venv_dc_gain_ac": figure(small, "venv_dc_gain"), "venv_noise_rms": noise}
 
 
 def edge_parameters(folder, vdd, begin):

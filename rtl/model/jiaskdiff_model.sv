@@ -142,7 +142,7 @@ module jiaskdiff_model (
     env.cnode = get("env_cnode");
     env.noise_step = get("env_noise_step");
     vref = get("vref");
-    slot_length = 0.25 / env.carrier_freq;
+    slot_length = 0.5 / env.carrier_freq;
 
     for (int d = 0; d < 4; d++) begin
       unit = $sformatf("diff%0d", d + 1);

@@ -39,6 +39,12 @@ The three channels, their trim devices, the balancing differentiator and the vre
 | extracted core alone: offset after trim, 3-sigma figure over 10 samples | 5.17 mV | | | 6 mV, met | offset in signoff/core.toml |
 | logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns | | | 0, 0, 0 | flow |
 | logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 | | | 0, 0 | reset |
+| real-number model against transistors, least input over the pattern (model, extracted) | 7.2% | 50.3% | 0.3% | 15% | model, by hand |
+| bit error rate on the model, 95% bound over 1e6 bits, 24 dB, 2.0 V, code 8 | 3.15e-2 | 1.24e-1 | 1.82e-2 | 1e-4 | model, by hand |
+| same at 3.3 V, code 13 | 2.44e-2 | 1.23e-1 | 1.60e-2 | 1e-4 (own) | model, by hand |
+| margin of the least input over the threshold, in sigma of the noise at the comparator | 7.2 | 9.4 | 5.6 | printed | model, by hand |
+| trim step at the comparator input, channel 1 in the extracted core | 1.26 mV | 0.43 mV | 1.77 mV | | model, by hand |
+| logic testbench around the model: failures in 122,207 checks | 0 | | | 0 | logic, by hand |
 
 The offset rows are by hand: `signoff sim benches/offset.toml offset --corner CORNER --samples 0` for the rows without mismatch, `--samples 5` for the 3-sigma figure.
 
@@ -58,8 +64,20 @@ Time of one run, from the runs above; the by-hand runs were made while the machi
 | offset, core alone, residual only, one sample | clean-clone CI run | 366 to 441 s of CPU (the bench's cpu_s) |
 | flow | CI run before the ballast | about 3 minutes of CPU |
 | reset | CI run before the ballast | under 1 s of CPU |
+| model, one corner | by hand, up to 9 simulations on 8 cores | 360 to 430 s of wall time, 806 to 1,028 s of CPU (the bench's cpu_s, its simulations included) |
+| logic | by hand | about 25 s of CPU, almost all of it the Verilator build |
 
 `.ci/run` runs the two configurations at once and prints its wall time at the end: 1,551 s on 8 cores in the clean-clone run of 2026-12-23 on the commit "CI: the demodulator's four prbs points start at once, ..." (the figures above were the same in it). The demodulator's configuration starts its first 11 runs at once, so that all four prbs points start at the beginning (spec 1,298 s, then the faults 230 s); the core's runs at a lower priority, its 10 offset samples five at a time (spec 1,490 s). The same design took 1,665 to 2,094 s with both at equal priority, 1,630 s with the core's lower but eight samples at a time, and 1,905 s with all ten at once, which made every run about a quarter slower. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
+
+## Real-number model
+
+rtl/model holds the view that a tag's chip simulations use: env_det as its divider gain, two poles, level shift, output resistance against the switched load and 27.12 MHz ripple; each sc_diff as its sampled difference with the capacitive division, pedestals and idle input; each latch_comp as its offset, trim step, half unit and input noise; phase_gen as its edges in each slot; and the product's own demod_logic. The model bench (benches/model.py, `signoff sim signoff/jiaskdiff.toml model --corner C`) takes the parameters from env_det, phase_gen, latch_comp and the extracted core at the corner it is given, writes them, and runs the model. It compares the least differentiated input over the prbs pattern with the transistors' figure at the same corner and phases, counts bit errors over 1e6 bits at 24 dB at 2.0 and 3.3 V, and prints the margin in sigma beside them. Noise comes from .noise, so every noise figure is an estimate. The model's rows above come from runs of that bench by hand on 2026-12-23, on this design; the CI run judges them again. `make model-sweeps` sweeps the model over SNR, threshold code, index and the clock's phase against the carrier, and calibrates 1,000 offset samples (doc/model_sweeps.md). doc/datasheet.md is the datasheet, with curves from `make plots`.
+
+The logic testbench (benches/logic_bench.sv, bench logic) runs demod_logic inside the model with offsets of -6.5, +3.5 and +11.5 steps and checks the trim codes against them, the threshold's sign against data, data held at 1 until cal_done, no data edge without a decision that asked for it, reset in every slot and a random pattern without errors.
+
+## Open items
+
+The bit error rate on the model at 24 dB misses its limit of 1e-4 at every corner, at 2.0 V with code 8 and at 3.3 V with code 13, mostly through false toggles: the threshold sits only 2.4 sigma of the noise at the comparator input at tt. The best of three attempts, code 15 at tt, gave 1.27e-3 (doc/notes/ber_model_attempts.md). The model agrees with the transistors at tt and ff_hot but not at ss_cold, where S_c and S_a do not settle in their slots (doc/notes/model_agreement_attempts.md). The offset rows over 30 mismatch samples at each corner do not run in CI, switch settling misses its 1 mV budget at ss_cold, and the trim step does not track the envelope step over the corners. Each stands in signoff/pending with its figures.
 
 ## Setup and commands
 
@@ -70,7 +88,7 @@ make all && signoff sim signoff/jiaskdiff.toml prbs --corner tt    # the whole d
 make all && make test                                              # the measurement tests
 ```
 
-`make test` installs pytest (requirements-test.txt) into a virtual environment under build/venv on its first run. `signoff run signoff/jiaskdiff.toml` runs every bench at every corner on the extracted core (`make all` draws and writes it), `signoff run signoff/core.toml` checks the drawn core alone, and `.ci/run` does what CI does and prints its wall time. The offset bench on the whole demodulator runs by hand, `signoff sim benches/offset.toml offset --corner tt --samples 0`; signoff/core.toml runs its residual-only copy on the core alone. `make crossings` runs the crossings.
+`make test` installs pytest (requirements-test.txt) into a virtual environment under build/venv on its first run. `signoff run signoff/jiaskdiff.toml` runs every bench at every corner on the extracted core (`make all` draws and writes it), `signoff run signoff/core.toml` checks the drawn core alone, and `.ci/run` does what CI does and prints its wall time. The offset bench on the whole demodulator runs by hand, `signoff sim benches/offset.toml offset --corner tt --samples 0`; signoff/core.toml runs its residual-only copy on the core alone. `make crossings` runs the crossings. `make model-sweeps` runs the model's sweeps, `make plots` the datasheet's curves from them and `make schematics` the pictures of the wired schematics, all outside CI.
 
 The prbs pattern is written by `benches/make_prbs.py`, together with the bench's timing file (bit period, start, stretched bits and the data latency window that the bit-error counter accepts, 40 to 180 ns). In CI the pattern runs in four segments, each one slot later than the one before, so that every slot phase and every channel is exercised. `make prbs-phases` runs the whole pattern at each of the four slot offsets, at 2.0 and 3.3 V and tt, in build/prbs_phases; it is not part of CI, and its results are in doc/prbs_phases.md.
 
@@ -83,23 +101,23 @@ The prbs pattern is written by `benches/make_prbs.py`, together with the bench's
 | vref | in | comparator reference, 0.9 V, decoupled on chip by 5 pF |
 | clk | in | 13.56 MHz recovered clock |
 | rst_n | in | reset, active low; calibration starts at its release |
-| thr0..thr3 | in | threshold in trim LSBs: 8 at 10% index, 3 at 2.56% (doc/notes/threshold_code.md) |
+| thr[3:0] | in | threshold in trim steps: 8 at 2.0 V and 10% index, 13 at 3.3 V and 10%, 3 at 2.0 V and 2.56% (doc/notes/threshold_code.md) |
 | data | out | demodulated data, 1 for the high carrier level, held at 1 until cal_done |
 | cal_done | out | calibration finished |
-| trim1_0..trim3_4 | out | calibrated 5-bit codes of the three comparators |
+| trim1[4:0] to trim3[4:0] | out | calibrated 5-bit codes of the three comparators (SPICE ports trim1_0 to trim3_4) |
 | vdd_hv, vdd, vss | supply | 3.0 to 3.6 V envelope path, 1.62 to 1.98 V the rest, ground |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: env_det, sc_diff, latch_comp, phase_gen and its gates |
+| xschem/ | leaf schematics (env_det, sc_diff and latch_comp drawn with wires, doc/*.svg from `make schematics`), phase_gen and its gates, and symbols of every leaf, jiaskdiff_core and jiaskdiff |
 | spice/ | jiaskdiff_core (three channels, the balancing differentiator and the vref capacitor) and the top, jiaskdiff |
 | layout/ | the Magic script of jiaskdiff_core (`make layout`, `make layout-png` for doc/jiaskdiff_core.png) |
-| rtl/ | demod_logic and its d_cosim wrapper |
-| benches/ | ngspice decks and command benches: prbs, phase_gen, envelope, offset, power, reset, flow; the d_cosim view of the logic (logic_cosim.spice); offset.toml for the offset bench by hand |
+| rtl/ | demod_logic and its d_cosim wrapper; rtl/model, the real-number model of env_det, sc_diff, latch_comp and phase_gen around demod_logic |
+| benches/ | ngspice decks and command benches: prbs, phase_gen, envelope, offset, power, model (with model_comparator.py and the model's testbench model_tb.sv), logic (logic_bench.sv), reset, flow; model_sweep.py; the d_cosim view of the logic (logic_cosim.spice); offset.toml for the offset bench by hand |
 | crossings/ | configuration of the crossing corners, run by `make crossings` outside CI |
-| tools/ | bit-error counter, prbs figures, the strict reader of wrdata and timing files, netlist conversion for the power bench |
+| tools/ | bit-error counter, prbs and model figures, the strict reader of wrdata and timing files, netlist conversion for the power bench, the datasheet's curves |
 | tests/ | tests of the measurement code, their cases, planted faults |
 | signoff/ | configurations of the demodulator (models) and of the drawn core (analog), the locked limits' copies, pending list |
-| doc/ | design review, crossings, design notes, layout plot |
+| doc/ | datasheet, design review, crossings, model sweeps, design notes, schematic pictures, curves and layout plot |
