@@ -312,7 +312,7 @@ module jiaskdiff_model (
     end
   end
 
-  // the peak detector charges only at the rectified carrier's crests, so a new peak takes effect at the next one
+  // the rectified inputs carry a new peak in full only at their next crest, so it takes effect there
   function automatic real next_crest(input real t);
     real half_periods;
     half_periods = $floor(t * 2.0 * env.carrier_freq - 0.5) + 1.0;

@@ -6,8 +6,8 @@ The model bench's first error-rate run, 1e6 bits at 24 dB, counted 25,067 errors
 
 ## Cause
 
-The model applied a new carrier peak to its two poles at once. env_det charges its peak node only near the crests of the rectified carrier, so a change of the peak reaches the divider up to half a carrier period later.
+The model applied a new carrier peak to its two poles at once, at the middle of the carrier's 10 ns edge. The rectified inputs carry the new peak in full only at the next crest, up to half a carrier period later, and the transistor runs show a latency of at least 58 ns.
 
 ## Fix
 
-A change of the carrier peak takes effect at the next crest of the rectified carrier, (n + 1/2) / (2 fc) with the decks' carrier phase. With the fix the errors of that run fell to 11,242. The rest comes from noise, as doc/notes/ber_model_attempts.md records.
+A change of the carrier peak takes effect at the next crest of the rectified carrier, (n + 1/2) / (2 fc) with the decks' carrier phase. The errors of that run fell to 11,242. The model's latency is still about 20 ns short at some bit phases (doc/notes/ber_model_attempts.md), so the fix is partial.
