@@ -147,7 +147,7 @@ all: model
 model: build/model/model_tb
 
 MODEL_SOURCES := rtl/model/jiaskdiff_model_pkg.sv rtl/demod_logic.sv rtl/model/jiaskdiff_model.sv benches/model_tb.sv
-VERILATOR_FLAGS := --binary --timing -O3 --timescale 1ns/1ps -Wall -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+VERILATOR_FLAGS := -j 4 --binary --timing -O3 --timescale 1ns/1ps -Wall -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
   -Wno-UNUSEDPARAM -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-UNDRIVEN
 
 build/model/model_tb: $(MODEL_SOURCES) $(wildcard rtl/model/*.svh)

@@ -5,7 +5,7 @@ dir="${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 parameters=benches/logic_params.txt
 [ -f "$parameters" ] || { echo "logic: no parameter file $parameters" >&2; exit 1; }
 
-verilator --binary --timing -O3 --timescale 1ns/1ps -Wno-fatal -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+verilator -j 4 --binary --timing -O3 --timescale 1ns/1ps -Wno-fatal -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
   -Wno-UNUSEDPARAM -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-UNDRIVEN --top-module logic_bench -Irtl/model \
   --Mdir "$dir/obj" -o logic_bench rtl/model/jiaskdiff_model_pkg.sv rtl/demod_logic.sv rtl/model/jiaskdiff_model.sv \
   benches/logic_bench.sv > "$dir/build.log" 2>&1 || { tail -n 30 "$dir/build.log" >&2; echo "logic: the bench did not compile" >&2; exit 1; }

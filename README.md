@@ -39,12 +39,12 @@ The three channels, their trim devices, the balancing differentiator and the vre
 | extracted core alone: offset after trim, 3-sigma figure over 10 samples | 5.17 mV | | | 6 mV, met | offset in signoff/core.toml |
 | logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns | | | 0, 0, 0 | flow |
 | logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 | | | 0, 0 | reset |
-| real-number model against transistors, least input over the pattern (model, extracted) | 7.2% | 50.3% | 0.3% | 15% | model, by hand |
-| bit error rate on the model, 95% bound over 1e6 bits, 24 dB, 2.0 V, code 8 | 3.15e-2 | 1.24e-1 | 1.82e-2 | 1e-4 | model, by hand |
-| same at 3.3 V, code 13 | 2.44e-2 | 1.23e-1 | 1.60e-2 | 1e-4 (own) | model, by hand |
-| margin of the least input over the threshold, in sigma of the noise at the comparator | 7.2 | 9.4 | 5.6 | printed | model, by hand |
-| trim step at the comparator input, channel 1 in the extracted core | 1.26 mV | 0.43 mV | 1.77 mV | | model, by hand |
-| logic testbench around the model: failures in 122,207 checks | 0 | | | 0 | logic, by hand |
+| real-number model against transistors, least input over the pattern (model, extracted) | 3.75% | 50.3% | 1.90% | 15% | model |
+| bit error rate on the model, 95% bound over 1e6 bits, 24 dB, 2.0 V, code 8 | 2.74e-2 | 1.24e-1 | 1.73e-2 | 1e-4 | model |
+| same at 3.3 V, code 13 | 2.23e-2 | 1.23e-1 | 1.53e-2 | 1e-4 (own) | model |
+| margin of the least input over the threshold, in sigma of the noise at the comparator | 7.1 | 9.4 | 5.6 | printed | model |
+| trim step at the comparator input, channel 1 in the extracted core | 1.26 mV | 0.43 mV | 1.77 mV | | model |
+| logic testbench around the model: failures in 122,207 checks | 0 | | | 0 | logic |
 
 The offset rows are by hand: `signoff sim benches/offset.toml offset --corner CORNER --samples 0` for the rows without mismatch, `--samples 5` for the 3-sigma figure.
 
@@ -64,20 +64,20 @@ Time of one run, from the runs above; the by-hand runs were made while the machi
 | offset, core alone, residual only, one sample | clean-clone CI run | 366 to 441 s of CPU (the bench's cpu_s) |
 | flow | CI run before the ballast | about 3 minutes of CPU |
 | reset | CI run before the ballast | under 1 s of CPU |
-| model, one corner | by hand, up to 9 simulations on 8 cores | 360 to 430 s of wall time, 806 to 1,028 s of CPU (the bench's cpu_s, its simulations included) |
+| model, one corner | by hand with up to 9 simulations on 8 cores; clean-clone CI run above | 360 to 430 s of wall time by hand, 720 to 840 s in CI; 806 to 1,108 s of CPU (the bench's cpu_s, its simulations included) |
 | logic | by hand | about 25 s of CPU, almost all of it the Verilator build |
 
-`.ci/run` runs the two configurations at once and prints its wall time at the end: 1,551 s on 8 cores in the clean-clone run of 2026-12-23 on the commit "CI: the demodulator's four prbs points start at once, ..." (the figures above were the same in it). The demodulator's configuration starts its first 11 runs at once, so that all four prbs points start at the beginning (spec 1,298 s, then the faults 230 s); the core's runs at a lower priority, its 10 offset samples five at a time (spec 1,490 s). The same design took 1,665 to 2,094 s with both at equal priority, 1,630 s with the core's lower but eight samples at a time, and 1,905 s with all ten at once, which made every run about a quarter slower. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
+`.ci/run` runs the two configurations at once and prints its wall time at the end. With the model bench at three corners, its planted fault and the logic testbench, the clean-clone run of 2026-12-23 on the commit "Model: say what the crest timing stands for, ..." took 2,639 s on 8 cores (the demodulator's spec 1,876 s and faults 533 s, the core's spec 2,429 s at its lower priority), against 1,551 s before the model. That is over the aim of 30 minutes and under the limit of 45. Each model bench adds about 1,100 s of CPU (the path deck over the pattern about 300 s, the core transient about 240 s, the trip points about 250 s, the model's runs about 200 s), and the machine's 8 cores are full for most of the run. The logic testbench's tests build in Verilator with four jobs since that run. The demodulator's configuration starts its first 11 runs at once, so that all four prbs points start at the beginning (before the model: spec 1,298 s, then the faults 230 s); the core's runs at a lower priority, its 10 offset samples five at a time (spec 1,490 s before the model). The same design took 1,665 to 2,094 s with both at equal priority, 1,630 s with the core's lower but eight samples at a time, and 1,905 s with all ten at once, which made every run about a quarter slower. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
 
 ## Real-number model
 
-rtl/model holds the view that a tag's chip simulations use: env_det as its divider gain, two poles, level shift, output resistance against the switched load and 27.12 MHz ripple; each sc_diff as its sampled difference with the capacitive division, pedestals and idle input; each latch_comp as its offset, trim step, half unit and input noise; phase_gen as its edges in each slot; and the product's own demod_logic. The model bench (benches/model.py, `signoff sim signoff/jiaskdiff.toml model --corner C`) takes the parameters from env_det, phase_gen, latch_comp and the extracted core at the corner it is given, writes them, and runs the model. It compares the least differentiated input over the prbs pattern with the transistors' figure at the same corner and phases, counts bit errors over 1e6 bits at 24 dB at 2.0 and 3.3 V, and prints the margin in sigma beside them. Noise comes from .noise, so every noise figure is an estimate. The model's rows above come from runs of that bench by hand on 2026-12-23, on this design; the CI run judges them again. `make model-sweeps` sweeps the model over SNR, threshold code, index and the clock's phase against the carrier, and calibrates 1,000 offset samples (doc/model_sweeps.md). doc/datasheet.md is the datasheet, with curves from `make plots`.
+rtl/model holds the view that a tag's chip simulations use: env_det as its divider gain, two poles, level shift, output resistance against the switched load and 27.12 MHz ripple; each sc_diff as its sampled difference with the capacitive division, pedestals and idle input; each latch_comp as its offset, trim step, half unit and input noise; phase_gen as its edges in each slot; and the product's own demod_logic. The model bench (benches/model.py, `signoff sim signoff/jiaskdiff.toml model --corner C`) takes the parameters from env_det, phase_gen, latch_comp and the extracted core at the corner it is given, writes them, and runs the model. It compares the least differentiated input over the prbs pattern with the transistors' figure at the same corner and phases, counts bit errors over 1e6 bits at 24 dB at 2.0 and 3.3 V, and prints the margin in sigma beside them. Noise comes from .noise, so every noise figure is an estimate. The model's rows above come from the clean-clone CI run of 2026-12-23 on the commit "Model: say what the crest timing stands for, and that its fix is partial", whose figures the CI run of this commit repeats, since every run of the bench is deterministic. `make model-sweeps` sweeps the model over SNR, threshold code, index and the clock's phase against the carrier, and calibrates 1,000 offset samples (doc/model_sweeps.md). doc/datasheet.md is the datasheet, with curves from `make plots`.
 
 The logic testbench (benches/logic_bench.sv, bench logic) runs demod_logic inside the model with offsets of -6.5, +3.5 and +11.5 steps and checks the trim codes against them, the threshold's sign against data, data held at 1 until cal_done, no data edge without a decision that asked for it, reset in every slot and a random pattern without errors.
 
 ## Open items
 
-The bit error rate on the model at 24 dB misses its limit of 1e-4 at every corner, at 2.0 V with code 8 and at 3.3 V with code 13, mostly through false toggles: the threshold sits only 2.4 sigma of the noise at the comparator input at tt. The best of three attempts, code 15 at tt, gave 1.27e-3 (doc/notes/ber_model_attempts.md). The model agrees with the transistors at tt and ff_hot but not at ss_cold, where S_c and S_a do not settle in their slots (doc/notes/model_agreement_attempts.md). The offset rows over 30 mismatch samples at each corner do not run in CI, switch settling misses its 1 mV budget at ss_cold, and the trim step does not track the envelope step over the corners. Each stands in signoff/pending with its figures.
+The bit error rate on the model at 24 dB misses its limit of 1e-4 at every corner, at 2.0 V with code 8 and at 3.3 V with code 13, mostly through false toggles: the threshold sits only 2.5 sigma of the noise at the comparator input at tt. The best of three attempts, code 15 at tt, gave 1.27e-3 (doc/notes/ber_model_attempts.md). The model agrees with the transistors at tt and ff_hot but not at ss_cold, where S_c and S_a do not settle in their slots (doc/notes/model_agreement_attempts.md). The offset rows over 30 mismatch samples at each corner do not run in CI, switch settling misses its 1 mV budget at ss_cold, and the trim step does not track the envelope step over the corners. Each stands in signoff/pending with its figures.
 
 ## Setup and commands
 

@@ -40,7 +40,7 @@ The corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (ss, 1.62 V, 3.0 V, -40 C, high
 
 ## Electrical characteristics
 
-The view column says where a figure comes from: "extracted" is env_det and phase_gen as schematics with the core drawn and extracted, "model" is the real-number model (rtl/model) on parameters taken from those blocks at the same corner. The CI run is the clean-clone `.ci/run` of 2026-12-23 on the commit "Plate ballast on each differentiator's outer plates, ..."; the model runs are `signoff sim signoff/jiaskdiff.toml model --corner C` of 2026-12-23 on this design.
+The view column says where a figure comes from: "extracted" is env_det and phase_gen as schematics with the core drawn and extracted, "model" is the real-number model (rtl/model) on parameters taken from those blocks at the same corner. The CI run is the clean-clone `.ci/run` of 2026-12-23 on the commit "Plate ballast on each differentiator's outer plates, ..."; the model runs are the model bench in the clean-clone CI run of 2026-12-23 on the commit "Model: say what the crest timing stands for, ..." (CI where the table says so) and its runs by hand with `signoff sim signoff/jiaskdiff.toml model --corner C` on the same day (model), before the core's load on venv was measured at 1 MHz, which moved only the figures that the table takes from CI.
 
 | Parameter | ss_cold | tt | ff_hot | Limit | View | Run |
 |---|---|---|---|---|---|---|
@@ -54,10 +54,10 @@ The view column says where a figure comes from: "extracted" is env_det and phase
 | comparator offset, three mismatch seeds of channel 1 | -1.3, 2.7, -0.1 mV | -4.0, 3.6, -1.6 mV | -7.8, 0.0, -5.7 mV | | extracted | model |
 | comparator input noise (estimate from .noise) | 0.33 mV | 0.44 mV | 0.59 mV | | schematic | model |
 | envelope output noise, 10 kHz to 6.78 MHz (estimate from .noise) | 0.74 mV | 0.82 mV | 0.92 mV | | schematic | model |
-| least input, model against transistors, same pattern and phases | 50.3% | 7.2% | 0.3% | 15% | model, extracted | model |
-| bit error rate, 95% bound over 1e6 bits, 24 dB, 2.0 V, thr 8 | 1.24e-1 | 3.15e-2 | 1.82e-2 | 1e-4 | model | model |
-| same at 3.3 V, thr 13 | 1.23e-1 | 2.44e-2 | 1.60e-2 | 1e-4 (own) | model | model |
-| margin of the least input over the threshold | 9.4 sigma | 7.2 sigma | 5.6 sigma | | model | model |
+| least input, model against transistors, same pattern and phases | 50.3% | 3.75% | 1.90% | 15% | model, extracted | CI |
+| bit error rate, 95% bound over 1e6 bits, 24 dB, 2.0 V, thr 8 | 1.24e-1 | 2.74e-2 | 1.73e-2 | 1e-4 | model | CI |
+| same at 3.3 V, thr 13 | 1.23e-1 | 2.23e-2 | 1.53e-2 | 1e-4 (own) | model | CI |
+| margin of the least input over the threshold | 9.4 sigma | 7.1 sigma | 5.6 sigma | | model | CI |
 | comparator offset after trim, worst channel, no mismatch | 3.09 mV | 2.83 mV | 4.10 mV | 6 mV, 3 sigma over 30 samples | extracted | offset bench by hand |
 | strobe after S_b opens | 3.11 to 3.82 ns | 2.01 to 2.22 ns | 1.56 to 1.58 ns | 1 to 5 ns (own) | schematic | CI |
 | slot clock after a clk edge | 22.3 to 23.2 ns | 14.8 to 15.0 ns | 11.8 to 11.9 ns | 11 to 25 ns (own) | schematic | CI |
@@ -92,8 +92,8 @@ The drawn core (layout/jiaskdiff_core.tcl).
 
 ## Planted faults
 
-Four deliberate faults are patches that signoff applies to a copy, each caught by a row: the replica stack under env_det's divider foot wired as one diode (follower_low), the follower's sink drawn at a third of its width (model_agreement reads 22.1% at tt against 7.2%), a sampling capacitor unit drawn on the dummy side of the core (layout check), and the logic's slot count off by one (reset_alignment).
+Four deliberate faults are patches that signoff applies to a copy, each caught by a row: the replica stack under env_det's divider foot wired as one diode (follower_low), the follower's sink drawn at a third of its width (model_agreement read 22.1% at tt against 7.2% by hand; signoff counts the catch only once the row is met at every corner, so it stands in signoff/pending), a sampling capacitor unit drawn on the dummy side of the core (layout check), and the logic's slot count off by one (reset_alignment).
 
 ## Open items
 
-The bit error rate at 24 dB misses its 1e-4 limit at every corner by two orders of magnitude, mostly through false toggles on noise, because threshold code 8 sits only 2.4 sigma of the noise at tt. The model and the transistors disagree at ss_cold, where the switches do not settle in their slots. The offset rows over 30 mismatch samples at each corner have not run in CI. S_c and S_a leave more than 1 mV unsettled at ss_cold, and the trim step does not track the envelope step over the corners. signoff/pending holds each of these with its figures.
+The bit error rate at 24 dB misses its 1e-4 limit at every corner by two orders of magnitude or more, mostly through false toggles on noise, because threshold code 8 sits only 2.5 sigma of the noise at tt. The model and the transistors disagree at ss_cold, where the switches do not settle in their slots. The offset rows over 30 mismatch samples at each corner have not run in CI. S_c and S_a leave more than 1 mV unsettled at ss_cold, and the trim step does not track the envelope step over the corners. signoff/pending holds each of these with its figures.
