@@ -67,7 +67,7 @@ Time of one run, from the runs above; the by-hand runs were made while the machi
 | model, one corner | by hand with up to 9 simulations on 8 cores; clean-clone CI run above | 360 to 430 s of wall time by hand, 720 to 840 s in CI; 806 to 1,108 s of CPU (the bench's cpu_s, its simulations included) |
 | logic | by hand | about 25 s of CPU, almost all of it the Verilator build |
 
-`.ci/run` runs the two configurations at once and prints its wall time at the end. With the model bench at three corners, its planted fault and the logic testbench, the clean-clone run of 2026-12-23 on the commit "Model: say what the crest timing stands for, ..." took 2,639 s on 8 cores (the demodulator's spec 1,876 s and faults 533 s, the core's spec 2,429 s at its lower priority), against 1,551 s before the model. That is over the aim of 30 minutes and under the limit of 45. Each model bench adds about 1,100 s of CPU (the path deck over the pattern about 300 s, the core transient about 240 s, the trip points about 250 s, the model's runs about 200 s), and the machine's 8 cores are full for most of the run. The logic testbench's tests build in Verilator with four jobs since that run. The demodulator's configuration starts its first 11 runs at once, so that all four prbs points start at the beginning (before the model: spec 1,298 s, then the faults 230 s); the core's runs at a lower priority, its 10 offset samples five at a time (spec 1,490 s before the model). The same design took 1,665 to 2,094 s with both at equal priority, 1,630 s with the core's lower but eight samples at a time, and 1,905 s with all ten at once, which made every run about a quarter slower. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
+`.ci/run` runs the two configurations at once and prints its wall time at the end. With the model bench at three corners, its planted fault and the logic testbench, the clean-clone run of 2026-12-23 on the commit "Pending row for the follower-sink fault while model_agreement fails at ss_cold, ..." took 2,534 s on 8 cores (the demodulator's spec 1,746 s and faults 570 s), and the run before it, whose tests built the logic testbench in Verilator with one job, 2,639 s, against 1,551 s before the model. That is over the aim of 30 minutes and under the limit of 45. Each model bench adds about 1,100 s of CPU (the path deck over the pattern about 300 s, the core transient about 240 s, the trip points about 250 s, the model's runs about 200 s), and the machine's 8 cores are full for most of the run. The demodulator's configuration starts its first 11 runs at once, so that all four prbs points start at the beginning (before the model: spec 1,298 s, then the faults 230 s); the core's runs at a lower priority, its 10 offset samples five at a time (spec 1,490 s before the model). The same design took 1,665 to 2,094 s with both at equal priority, 1,630 s with the core's lower but eight samples at a time, and 1,905 s with all ten at once, which made every run about a quarter slower. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
 
 ## Real-number model
 
