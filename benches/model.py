@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 import model_figures as mf  # noqa: E402
-from biterr import count_errors, read_pattern  # noqa: E402
+from biterr import count_errors, read_pattern, value_at  # noqa: E402
 from prbs_figures import idle_levels, least_differentiated  # noqa: E402
 from wrdata import CaptureError, read_traces  # noqa: E402
 import model_comparator  # noqa: E402
@@ -322,7 +322,7 @@ def trip_points(output, vdd, conditions):
     return trips
 
 
-# the core's load on venv with every S_a and S_c closed, then with S_c open, at 1 MHz, well below the switches'
+# the core's load on venv with every S_a and S_c closed, at 1 MHz, well below the switches'
 # own corner at a slow corner
 def core_load(folder, text):
     deck = text + """vdd vdd 0 {vdd}
@@ -353,10 +353,6 @@ let c_held = -imag(i(vvenv)) / (2 * pi * 1e6)
 let c_unit = -imag(i(vunit)) / (2 * pi * 1e6)
 echo "load_held = $&c_held"
 echo "mim_unit = $&c_unit"
-alter vsc dc = 0
-ac lin 1 1e6 1e6
-let c_float = -imag(i(vvenv)) / (2 * pi * 1e6)
-echo "load_floating = $&c_float"
 .endc
 .end
 """
@@ -518,7 +514,6 @@ def strobe_inputs(folder, vdd):
     """Per channel, (strobe time, venv, input) at each strobe, read 0.3 ns before it."""
     edges = dict(zip(EDGE_NETS, read_traces(folder / "edges.txt", len(EDGE_NETS))))
     venv, *inputs = read_traces(folder / "inputs.txt", 4)
-    from biterr import value_at
     result = []
     for channel in (1, 2, 3):
         strobes = mf.crossing_times(edges[f"lat{channel}"], vdd / 2, True)
@@ -528,9 +523,8 @@ def strobe_inputs(folder, vdd):
 
 def core_parameters(folder, vdd, marks, load):
     """Pedestals from the still segments and the division from the ramps."""
-    from biterr import value_at
     strobes, edges, venv = strobe_inputs(folder, vdd)
-    result, spreads = {}, {}
+    result = {}
     for channel in (1, 2, 3):
         held = [vin for time, vin in strobes[channel - 1] if marks[0] - 0.3e-6 <= time < marks[0]]
         receiving = [vin for time, vin in strobes[channel - 1] if marks[0] + 2 * TCLK <= time < marks[1]]
@@ -538,7 +532,6 @@ def core_parameters(folder, vdd, marks, load):
             raise CaptureError(f"channel {channel} has too few strobes in the still segments")
         result[f"diff{channel}_pedestal_hold"] = sum(held) / len(held)
         result[f"diff{channel}_pedestal_receive"] = sum(receiving) / len(receiving)
-        spreads[channel] = max(receiving) - min(receiving)
 
         # the differentiated venv: S_b's opening before the strobe minus S_a's opening before that
         openings_a = mf.crossing_times(edges[f"sa{channel}"], vdd / 2, False)
@@ -559,7 +552,7 @@ def core_parameters(folder, vdd, marks, load):
         result[f"division{channel}"] = division
 
     cs = 2 * figure(load, "mim_unit")
-    held, floating = figure(load, "load_held") / 4, figure(load, "load_floating") / 4
+    held = figure(load, "load_held") / 4
     divisions = [result.pop(f"division{channel}") for channel in (1, 2, 3)]
     for unit in range(1, 5):
         division = divisions[min(unit, 3) - 1]
@@ -567,9 +560,7 @@ def core_parameters(folder, vdd, marks, load):
         result[f"diff{unit}_cs"] = cs
         result[f"diff{unit}_cout"] = cout
         result[f"diff{unit}_cplate"] = max(held - cs, 1e-15)
-    # S_c open moves the load by cs * cs / (cs + cout), the division times cs
-    extra = {"division_ac": (held - floating) / cs, "divisions": divisions, "pedestal_spread": spreads}
-    return result, extra
+    return result
 
 
 def write_parameters(path, parameters):
@@ -710,7 +701,7 @@ def main():
     simulated = time.time()
 
     edges, decision_delays, _ = edge_parameters(folder, vdd, marks[0] + 2 * TCLK)
-    core, core_extra = core_parameters(folder, vdd, marks, load)
+    core = core_parameters(folder, vdd, marks, load)
     lsb = (trips["plus8"] - trips["minus8"]) / 16
     if lsb <= 0:
         raise BenchError(f"trim codes +8 and -8 move the trip point by {16 * lsb * 1e3:.2f} mV, the wrong way")

@@ -24,7 +24,7 @@ module model_tb;
   string parameters, trace, carrier_file, bits_file, data_file;
   real   clk_period, clk_rise, clk_fall, rst_release, stop, density;
   real   bit_start, bit_period, amp_high, amp_low, edge_delay;
-  int    threshold, bit_count, comparator_noise, data_out, cal_edges;
+  int    threshold, bit_count, comparator_noise, data_out;
   longint unsigned seed;
 
   function automatic real number(input string name);

@@ -211,13 +211,11 @@ module jiaskdiff_model (
 
   // the venv node to now; connected plates, and the outputs that float on them, follow it
   function automatic void advance();
-    real step;
-    step = env.advance(seconds());
-    for (int d = 0; d < 4; d++)
-      if (diff[d].plate_on) diff[d].move_plate(env.venv);
+    void'(env.advance(seconds()));
+    follow();
   endfunction
 
-  function automatic void follow(input real step);
+  function automatic void follow();
     for (int d = 0; d < 4; d++)
       if (diff[d].plate_on) diff[d].move_plate(env.venv);
   endfunction
@@ -238,8 +236,8 @@ module jiaskdiff_model (
           if (d.held) return;
         end
         if (!d.plate_on) begin
-          step = env.connect(d.load(), d.plate);
-          follow(step);
+          void'(env.connect(d.load(), d.plate));
+          follow();
           d.move_plate(env.venv);
           d.plate_on = 1;
         end
@@ -257,7 +255,8 @@ module jiaskdiff_model (
             d.out = vref;
             d.out_held = 1;
             env.cload = env.cload + d.load();
-            follow(env.inject(step));
+            void'(env.inject(step));
+            follow();
           end else begin
             d.hold_output_floating();
           end
