@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - T1 removed first, then the comparator input pair grown from 2/0.5 to 3/0.5 with the tail precharged a threshold below vdd, which took the comparator's own offset sigma from 6.6 to 5.5 mV in a 16-sample run of the comparator alone. A 4/1 pair (3.7 mV) was tried first and left the comparator unresolved until S_c closed at ss_cold.
      - offset_raw, offset_residual, the offset bench's code_margin
-     - by hand only, not in CI: without mismatch raw offsets of 6 to 13 mV and codes 6 to 13 (code margin 6 or more) at the three corners; over 5 mismatch samples at tt one code came within 1 of the end of its range (raw offset 3-sigma figure 29 mV), so T2 is not closed
+     - by hand only, not in CI: without mismatch raw offsets of 6 to 13 mV and codes 6 to 13 (code margin 6 or more) at the three corners in the offset bench at 2.0 V, whose search has one wait group and one group a bit where the product has two and three; at ss_cold the product's calibration can end next to the end of its trim range without mismatch (3.3 V carrier) and at the end of it with mismatch; over 5 mismatch samples at tt one code came within 1 of the end of its range (raw offset 3-sigma figure 29 mV), so T2 is not closed
    * - T3
      - The offset bench's own buffers loaded S_b with four switches and S_a with one, a false state difference of 1.5 to 2.8 mV.
      - serious

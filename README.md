@@ -35,7 +35,7 @@ The three channels, their trim devices, the balancing differentiator and the vre
 | comparator offset before trim, worst channel, no mismatch | 13.0 mV | 8.9 mV | 13.5 mV | none (stretch) | offset, by hand |
 | idle input, reception against calibration, worst channel | -3.5 mV | -4.6 mV | -4.1 mV | one LSB (own aim) | offset, by hand |
 | trim LSB at the comparator input | 1.61 mV | 1.18 mV | 2.32 mV | | offset, by hand |
-| least distance of a trim code from 0 or 31, no mismatch (5 mismatch samples) | 9 (1 to 8) | 6 | 11 | | offset, by hand |
+| least distance of a trim code from 0 or 31, offset bench's shortened search (one wait group, one group a bit; the product has two and three), 2.0 V, no mismatch (5 mismatch samples) | 9 (1 to 8) | 6 | 11 | | offset, by hand |
 | extracted core alone: offset after trim, 3-sigma figure over 10 samples | 5.17 mV | | | 6 mV, met | offset in signoff/core.toml |
 | logic flow: violations, worst slack slow and fast with 5% derate | 0, 0.50 ns, 0.29 ns | | | 0, 0, 0 | flow |
 | logic reset in Icarus: unknown outputs, misaligned releases of 60 | 0, 0 | | | 0, 0 | reset |
@@ -50,7 +50,7 @@ The offset rows are by hand: `signoff sim benches/offset.toml offset --corner CO
 
 The stretch point at 2.56% index decodes without errors in CI, with a least input of 5.49 mV above idle at tt, but a trial with ngspice's device bypass, which skips a transistor's evaluation while its voltages move by less than about 1 mV, gave 3 errors there: its margin is of that size (doc/notes/solver_bypass.md).
 
-The bench trims and measures all three channels in one transient on phase_gen, env_det and the extracted core, at 8 to 19 CPU-minutes a sample (the figure grows with the load of the machine), so the 90 samples of the specification's offset rows (30 at each corner) are not run in CI, and those rows stand open in signoff/pending with these figures and the attempts of doc/notes/offset_residual_attempts.md. Five mismatch samples at tt (`--samples 5`) gave a 3-sigma figure of 5.72 mV (sample figures 3.54 to 4.80 mV), and one trim code came within 1 of the end of its range, because the raw offset has a systematic part of 8 to 13 mV; ss_cold and ff_hot have had no mismatch run. The drawn core's own row, core_offset_residual, runs in CI (signoff/core.toml): the same bench on the extracted core alone, ending after the residual search, gave a 3-sigma figure of 5.17 mV over 10 samples at tt (sample figures 2.07 to 4.37 mV) against 6 mV. The crossings run (doc/crossings.md) holds every phase_gen row at every crossing after the late taps moved to 118 um. Switch settling at the slot end with the real comparators and venv forced to 0.3 and 1.4 V is at most 0.71 mV at tt and 0.33 mV at ff_hot, but 3.1 to 3.3 mV (S_a) and 19.4 to 20.3 mV (S_c) at ss_cold and 1.2 and 2.0 mV at the ss_rc_low crossing, over the 1 mV budget, as signoff/pending records.
+The bench trims and measures all three channels in one transient on phase_gen, env_det and the extracted core, at 8 to 19 CPU-minutes a sample (the figure grows with the load of the machine), so the 90 samples of the specification's offset rows (30 at each corner) are not run in CI, and those rows stand open in signoff/pending with these figures and the attempts of doc/notes/offset_residual_attempts.md. Five mismatch samples at tt (`--samples 5`) gave a 3-sigma figure of 5.72 mV (sample figures 3.54 to 4.80 mV), and one trim code came within 1 of the end of its range, because the raw offset has a systematic part of 8 to 13 mV; ss_cold and ff_hot have had no mismatch run. At ss_cold the product's calibration, with two wait groups and three groups a bit where the bench's search has one and one, can end next to the end of its trim range without mismatch (3.3 V carrier) and at the end of it with mismatch, so the offset rows there rest on less room than the table's code margin of 6. The drawn core's own row, core_offset_residual, runs in CI (signoff/core.toml): the same bench on the extracted core alone, ending after the residual search, gave a 3-sigma figure of 5.17 mV over 10 samples at tt (sample figures 2.07 to 4.37 mV) against 6 mV. The crossings run (doc/crossings.md) holds every phase_gen row at every crossing after the late taps moved to 118 um. Switch settling at the slot end with the real comparators and venv forced to 0.3 and 1.4 V is at most 0.71 mV at tt and 0.33 mV at ff_hot, but 3.1 to 3.3 mV (S_a) and 19.4 to 20.3 mV (S_c) at ss_cold and 1.2 and 2.0 mV at the ss_rc_low crossing, over the 1 mV budget, as signoff/pending records.
 
 Time of one run, from the runs above; the by-hand runs were made while the machine ran up to two to three times as many jobs as it has cores, and in the CI run the two configurations shared its 8 cores, so the wall times there are upper bounds of the CPU time:
 
@@ -77,7 +77,7 @@ The logic testbench (benches/logic_bench.sv, bench logic) runs demod_logic insid
 
 ## Open items
 
-The bit error rate on the model at 24 dB misses its limit of 1e-4 at every corner, at 2.0 V with code 8 and at 3.3 V with code 13, mostly through false toggles: the threshold sits only 2.5 sigma of the noise at the comparator input at tt. The best of three attempts, code 15 at tt, gave 1.27e-3 (doc/notes/ber_model_attempts.md). The model agrees with the transistors at tt and ff_hot but not at ss_cold, where S_c and S_a do not settle in their slots (doc/notes/model_agreement_attempts.md). The offset rows over 30 mismatch samples at each corner do not run in CI, switch settling misses its 1 mV budget at ss_cold, and the trim step does not track the envelope step over the corners. Each stands in signoff/pending with its figures.
+The bit error rate on the model at 24 dB misses its limit of 1e-4 at every corner, at 2.0 V with code 8 and at 3.3 V with code 13, mostly through false toggles: the threshold sits only 2.5 sigma of the noise at the comparator input at tt. The best of three attempts, code 15 at tt, gave 1.27e-3 (doc/notes/ber_model_attempts.md). The model agrees with the transistors at tt and ff_hot but not at ss_cold, where S_c and S_a do not settle in their slots (doc/notes/model_agreement_attempts.md). The offset rows over 30 mismatch samples at each corner do not run in CI; at ss_cold the product's calibration can end next to the end of its trim range without mismatch (3.3 V carrier) and at the end of it with mismatch. Switch settling misses its 1 mV budget at ss_cold, and the trim step does not track the envelope step over the corners. Each stands in signoff/pending with its figures.
 
 ## Setup and commands
 
