@@ -67,7 +67,7 @@ Time of one run, from the runs above; the by-hand runs were made while the machi
 | model, one corner | by hand with up to 9 simulations on 8 cores; clean-clone CI run above | 360 to 430 s of wall time by hand, 720 to 840 s in CI; 806 to 1,108 s of CPU (the bench's cpu_s, its simulations included); 1,853 to 1,981 s of CPU and 21 to 23 minutes of wall time in CI on 2026-12-24 |
 | logic | by hand | about 25 s of CPU, almost all of it the Verilator build |
 
-`.ci/run` runs the two configurations at once and prints its wall time at the end. On the machine that ran CI on 2026-12-24 (8 cores at 2.0 GHz) it took 4,282 and 4,442 s in two clean-clone runs of the documents on the trim codes' room and 4,753 s in the CI of record, over the limit of 45 minutes, and in each the core's first five offset samples timed out at the bench's limit of 30 minutes while they waited at the lower priority; the limit is now 90 minutes, so that they finish and add their CPU to the run. With it, the clean-clone run of the commit "CI: the core's offset samples get 90 minutes, ..." passed in 4,866 s (the demodulator's spec 3,453 s and faults 1,176 s, the core's spec 4,698 s). Every simulation there took about 1.9 times its CPU of 2026-12-23 (the model bench 1,853 to 1,981 s of cpu_s against 806 to 1,108 s, a core offset sample 699 to 849 s against 366 to 441 s), and the cores were full for most of the run. The run cannot end under about 55 minutes on that machine: the two prbs points at tt took 2,083 s of wall time side by side on the otherwise idle machine (`signoff sim signoff/jiaskdiff.toml prbs --corner tt`), the power bench 1,664 s beside them, and signoff starts the planted faults, whose model benches took 913 to 1,029 s, only after the last spec run. The CI wall time stands in signoff/pending. On the machine of 2026-12-23 the clean-clone run took 2,534 s (the demodulator's spec 1,746 s and faults 570 s). The demodulator's configuration starts its first 11 runs at once, so that all four prbs points start at the beginning; the core's runs at a lower priority, its 10 offset samples five at a time. Before the model bench the same design took 1,665 to 2,094 s with both at equal priority, 1,630 s with the core's lower but eight samples at a time, and 1,905 s with all ten at once, which made every run about a quarter slower. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
+`.ci/run` runs the two configurations at once and prints its wall time at the end. On the machine that ran CI on 2026-12-24 (8 cores at 2.0 GHz) it took 4,282 and 4,442 s in two clean-clone runs of the documents on the trim codes' room and 4,753 s in the CI of record, over the limit of 45 minutes, and in each the core's first five offset samples timed out at the bench's limit of 30 minutes while they waited at the lower priority; the limit is now 90 minutes, so that they finish and add their CPU to the run. With it, the clean-clone run of the commit "CI: the core's offset samples get 90 minutes, ..." passed in 4,866 s (the demodulator's spec 3,453 s and faults 1,176 s, the core's spec 4,698 s), and the run of the next commit, which changed documents alone, in 5,240 s (spec 3,850 s and faults 1,172 s, the core's spec 5,070 s). Every simulation there took about 1.9 times its CPU of 2026-12-23 (the model bench 1,853 to 1,981 s of cpu_s against 806 to 1,108 s, a core offset sample 699 to 849 s against 366 to 441 s), and the cores were full for most of the run. The run cannot end under about 55 minutes on that machine: the two prbs points at tt took 2,083 s of wall time side by side on the otherwise idle machine (`signoff sim signoff/jiaskdiff.toml prbs --corner tt`), the power bench 1,664 s beside them, and signoff starts the planted faults, whose model benches took 913 to 1,029 s, only after the last spec run. The CI wall time stands in signoff/pending. On the machine of 2026-12-23 the clean-clone run took 2,534 s (the demodulator's spec 1,746 s and faults 570 s). The demodulator's configuration starts its first 11 runs at once, so that all four prbs points start at the beginning; the core's runs at a lower priority, its 10 offset samples five at a time. Before the model bench the same design took 1,665 to 2,094 s with both at equal priority, 1,630 s with the core's lower but eight samples at a time, and 1,905 s with all ten at once, which made every run about a quarter slower. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
 
 ## Real-number model
 
@@ -77,7 +77,7 @@ The logic testbench (benches/logic_bench.sv, bench logic) runs demod_logic insid
 
 ## Open items
 
-The bit error rate on the model at 24 dB misses its limit of 1e-4 at every corner, at 2.0 V with code 8 and at 3.3 V with code 13, mostly through false toggles: the threshold sits only 2.5 sigma of the noise at the comparator input at tt. The best of three attempts, code 15 at tt, gave 1.27e-3 (doc/notes/ber_model_attempts.md). The model agrees with the transistors at tt and ff_hot but not at ss_cold, where S_c and S_a do not settle in their slots (doc/notes/model_agreement_attempts.md). The offset rows over 30 mismatch samples at each corner do not run in CI; at ss_cold the product's calibration can end next to the end of its trim range without mismatch (3.3 V carrier) and at the end of it with mismatch. Switch settling misses its 1 mV budget at ss_cold, and the trim step does not track the envelope step over the corners. CI took 71 to 81 minutes in the runs of 2026-12-24 on 8 cores at 2.0 GHz, over its limit of 45. Each stands in signoff/pending with its figures.
+The bit error rate on the model at 24 dB misses its limit of 1e-4 at every corner, at 2.0 V with code 8 and at 3.3 V with code 13, mostly through false toggles: the threshold sits only 2.5 sigma of the noise at the comparator input at tt. The best of three attempts, code 15 at tt, gave 1.27e-3 (doc/notes/ber_model_attempts.md). The model agrees with the transistors at tt and ff_hot but not at ss_cold, where S_c and S_a do not settle in their slots (doc/notes/model_agreement_attempts.md). The offset rows over 30 mismatch samples at each corner do not run in CI; at ss_cold the product's calibration can end next to the end of its trim range without mismatch (3.3 V carrier) and at the end of it with mismatch. Switch settling misses its 1 mV budget at ss_cold, and the trim step does not track the envelope step over the corners. CI took 71 to 87 minutes in the runs of 2026-12-24 on 8 cores at 2.0 GHz, over its limit of 45. Each stands in signoff/pending with its figures.
 
 ## Setup and commands
 
