@@ -56,18 +56,18 @@ Time of one run, from the runs above; the by-hand runs were made while the machi
 
 | Bench | Run | Time |
 |---|---|---|
-| prbs, one point | clean-clone CI run, the core's configuration at a lower priority | 20 to 22 minutes of wall time; 48 to 51 minutes in CI on 2026-12-24, and 2,083 s beside one other on the idle machine |
-| power, both decks | clean-clone CI run, as above | 17 minutes of wall time (analog deck 11.0, logic deck 6.3); the logic deck alone 466 s of CPU by hand; 42 minutes in CI on 2026-12-24, and 1,664 s beside the two prbs points on the idle machine |
+| prbs, one point | clean-clone CI run, the core's configuration at a lower priority | 20 to 22 minutes of wall time; 48 to 54 minutes in two clean-clone CI runs of 2026-12-24, and 2,083 s beside one other on the idle machine |
+| power, both decks | clean-clone CI run, as above | 17 minutes of wall time (analog deck 11.0, logic deck 6.3); the logic deck alone 466 s of CPU by hand; 42 to 45 minutes in the same two runs, and 1,664 s beside the two prbs points on the idle machine |
 | envelope, one point | CI run before the ballast | 70 to 110 s of CPU |
 | phase_gen, one corner | crossings run | about 75 s of CPU |
 | offset, whole demodulator, one sample | by hand, 3 to 8 jobs beside it; mismatch samples with 20 | CPU (cpu_s): 654 to 860 s at tt, 570 to 831 s at ss_cold, 503 to 704 s at ff_hot; 1,111 to 1,152 s for the mismatch samples at tt |
 | offset, core alone, residual only, one sample | clean-clone CI run | 366 to 441 s of CPU (the bench's cpu_s); 699 to 849 s in the clean-clone CI run of 2026-12-24 that passed |
 | flow | CI run before the ballast | about 3 minutes of CPU |
 | reset | CI run before the ballast | under 1 s of CPU |
-| model, one corner | by hand with up to 9 simulations on 8 cores; clean-clone CI run above | 360 to 430 s of wall time by hand, 720 to 840 s in CI; 806 to 1,108 s of CPU (the bench's cpu_s, its simulations included); 1,853 to 1,981 s of CPU and 21 to 23 minutes of wall time in CI on 2026-12-24 |
+| model, one corner | by hand with up to 9 simulations on 8 cores; clean-clone CI run above | 360 to 430 s of wall time by hand, 720 to 840 s in CI; 806 to 1,108 s of CPU (the bench's cpu_s, its simulations included); 1,853 to 2,203 s of CPU and 21 to 26 minutes of wall time in the same two runs |
 | logic | by hand | about 25 s of CPU, almost all of it the Verilator build |
 
-`.ci/run` runs the two configurations at once and prints its wall time at the end. On the machine that ran CI on 2026-12-24 (8 cores at 2.0 GHz) it took 4,282 and 4,442 s in two clean-clone runs of the documents on the trim codes' room and 4,753 s in the CI of record, over the limit of 45 minutes, and in each the core's first five offset samples timed out at the bench's limit of 30 minutes while they waited at the lower priority; the limit is now 90 minutes, so that they finish and add their CPU to the run. With it, the clean-clone run of the commit "CI: the core's offset samples get 90 minutes, ..." passed in 4,866 s (the demodulator's spec 3,453 s and faults 1,176 s, the core's spec 4,698 s), and the run of the next commit, which changed documents alone, in 5,240 s (spec 3,850 s and faults 1,172 s, the core's spec 5,070 s). Every simulation there took about 1.9 times its CPU of 2026-12-23 (the model bench 1,853 to 1,981 s of cpu_s against 806 to 1,108 s, a core offset sample 699 to 849 s against 366 to 441 s), and the cores were full for most of the run. The run cannot end under about 55 minutes on that machine: the two prbs points at tt took 2,083 s of wall time side by side on the otherwise idle machine (`signoff sim signoff/jiaskdiff.toml prbs --corner tt`), the power bench 1,664 s beside them, and signoff starts the planted faults, whose model benches took 913 to 1,029 s, only after the last spec run. The CI wall time stands in signoff/pending. On the machine of 2026-12-23 the clean-clone run took 2,534 s (the demodulator's spec 1,746 s and faults 570 s). The demodulator's configuration starts its first 11 runs at once, so that all four prbs points start at the beginning; the core's runs at a lower priority, its 10 offset samples five at a time. Before the model bench the same design took 1,665 to 2,094 s with both at equal priority, 1,630 s with the core's lower but eight samples at a time, and 1,905 s with all ten at once, which made every run about a quarter slower. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
+`.ci/run` runs the two configurations at once and prints its wall time at the end. On the machine that ran CI on 2026-12-24 (8 cores at 2.0 GHz) it took 4,282 and 4,442 s in two clean-clone runs of the documents on the trim codes' room and 4,753 s in the CI of record, over the limit of 45 minutes, and in each the core's first five offset samples timed out at the bench's limit of 30 minutes while they waited at the lower priority; the limit is now 90 minutes, so that they finish and add their CPU to the run. With it, the clean-clone run of the commit "CI: the core's offset samples get 90 minutes, ..." passed in 4,866 s (the demodulator's spec 3,453 s and faults 1,176 s, the core's spec 4,698 s), and the run of the next commit, which changed documents alone, in 5,240 s (spec 3,850 s and faults 1,172 s, the core's spec 5,070 s). Every simulation there took about twice its CPU of 2026-12-23 (the model bench 1,853 to 2,203 s of cpu_s against 806 to 1,108 s, a core offset sample 699 to 849 s against 366 to 441 s), and the cores were full for most of the run. The run cannot end under about 55 minutes on that machine: the two prbs points at tt took 2,083 s of wall time side by side on the otherwise idle machine (`signoff sim signoff/jiaskdiff.toml prbs --corner tt`), the power bench 1,664 s beside them, and signoff starts the planted faults, whose model benches took 913 to 1,029 s, only after the last spec run. The CI wall time stands in signoff/pending. On the machine of 2026-12-23 the clean-clone run took 2,534 s (the demodulator's spec 1,746 s and faults 570 s). The demodulator's configuration starts its first 11 runs at once, so that all four prbs points start at the beginning; the core's runs at a lower priority, its 10 offset samples five at a time. Before the model bench the same design took 1,665 to 2,094 s with both at equal priority, 1,630 s with the core's lower but eight samples at a time, and 1,905 s with all ten at once, which made every run about a quarter slower. ngspice's device bypass would have cut the prbs points by a third, but it moved the decisions near the threshold (doc/notes/solver_bypass.md), and the decks do not use it.
 
 ## Real-number model
 
